@@ -1,0 +1,32 @@
+kadwakebuffer DC linearity from 0.5 to 1.7 V
+.include ../circuits/kadwakebuffer.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supplies and reference
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vlogic vlogic 0 {vddd}
+vref_supply vref_supply 0 {vdd}
+iref vref_supply ibias 5u
+
+* enables from kit buffers
+ven en_source 0 {vddd}
+ren en_source en_in 1k
+xbuf_bias bias_en en_in vlogic 0 sg13g2_buf_1
+xbuf_gate gate_en en_in vlogic 0 sg13g2_buf_1
+
+vsource source 0 1.1
+rsource source vin 50
+
+xdut vdda vddd 0 ibias vin vout bias_en gate_en kadwakebuffer
+cload vout 0 15p
+
+.control
+save v(vout)
+op
+let offset_mid_mv = (v(vout) - 1.1) * 1000
+print offset_mid_mv
+dc vsource 0.5 1.7 5m
+wrdata inl.txt v(vout)
+.endc
+.end

@@ -1,0 +1,45 @@
+kadwakebuffer loop gain, broken at the inverting input
+.include ../circuits/kadwakebuffer.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param cload=15p gate=1
+
+* supplies and reference
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vlogic vlogic 0 {vddd}
+vref_supply vref_supply 0 {vdd}
+iref vref_supply ibias 5u
+
+* enables from kit buffers
+vbias_en bias_source 0 {vddd}
+rbias_en bias_source bias_in 1k
+xbuf_bias bias_en bias_in vlogic 0 sg13g2_buf_1
+vgate_en gate_source 0 {gate * vddd}
+rgate_en gate_source gate_in 1k
+xbuf_gate gate_en gate_in vlogic 0 sg13g2_buf_1
+
+vsource source 0 1.1
+rsource source vin 50
+
+* The inductor closes the loop at DC and opens it for AC, so the injection sees the loop gain.
+xdut vdda vddd 0 ibias vin vinn outa vout bias_en gate_en kadwakebuffer_open
+lbreak outa vinn 1e9
+cinject inject vinn 1
+vinject inject 0 dc 0 ac 1
+cload vout 0 {cload}
+
+.control
+save v(outa) v(vinn) v(vout)
+op
+print v(outa) v(vout)
+ac dec 40 1 1g
+let loop_gain = -v(outa) / v(vinn)
+let loop_db = db(loop_gain)
+let loop_phase = 180 / pi * cph(loop_gain)
+meas ac gain_db find loop_db at=1
+meas ac crossover_hz when loop_db=0
+meas ac crossover_phase find loop_phase when loop_db=0
+let pm_deg = 180 + crossover_phase
+print gain_db crossover_hz pm_deg
+.endc
+.end

@@ -1,0 +1,32 @@
+kadwakebuffer output noise from 1 Hz to 1 MHz, a .noise estimate
+.include ../circuits/kadwakebuffer.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supplies and reference
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vlogic vlogic 0 {vddd}
+vref_supply vref_supply 0 {vdd}
+iref vref_supply ibias 5u
+
+* enables from kit buffers
+ven en_source 0 {vddd}
+ren en_source en_in 1k
+xbuf_bias bias_en en_in vlogic 0 sg13g2_buf_1
+xbuf_gate gate_en en_in vlogic 0 sg13g2_buf_1
+
+vsource source 0 dc 1.1 ac 1
+rsource source vin 50
+
+xdut vdda vddd 0 ibias vin vout bias_en gate_en kadwakebuffer
+cload vout 0 15p
+
+.control
+op
+print v(vout)
+noise v(vout) vsource dec 20 1 1meg
+setplot noise2
+let noise_uvrms = onoise_total * 1e6
+print noise_uvrms
+.endc
+.end

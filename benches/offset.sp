@@ -1,0 +1,30 @@
+kadwakebuffer input offset at 1.1 V
+.include ../circuits/kadwakebuffer.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supplies and reference
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vlogic vlogic 0 {vddd}
+vref_supply vref_supply 0 {vdd}
+iref vref_supply ibias 5u
+
+* enables from kit buffers
+ven en_source 0 {vddd}
+ren en_source en_in 1k
+xbuf_bias bias_en en_in vlogic 0 sg13g2_buf_1
+xbuf_gate gate_en en_in vlogic 0 sg13g2_buf_1
+
+vsource source 0 1.1
+rsource source vin 50
+
+xdut vdda vddd 0 ibias vin vout bias_en gate_en kadwakebuffer
+cload vout 0 15p
+
+.control
+op
+let offset_mv = (v(vout) - v(vin)) * 1000
+let supply_ua = -i(vdda) * 1e6
+print offset_mv supply_ua
+.endc
+.end

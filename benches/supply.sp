@@ -1,0 +1,43 @@
+kadwakebuffer supply current asleep and awake, and the step that sleep entry leaves on the load
+.include ../circuits/kadwakebuffer.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supplies, the IP's own apart from the bench's
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vlogic vlogic 0 {vddd}
+vref_supply vref_supply 0 {vdd}
+
+* The bench reference is off while asleep and comes on with the bias.
+iref vref_supply ibias pulse(0 5u 10u 100n 100n 22u 100u)
+
+* enables from kit buffers, both dropped on one edge at 32 us as the sequencer does
+vbias_en bias_source 0 pwl(0 0 10u 0 10.005u {vddd} 32u {vddd} 32.005u 0)
+rbias_en bias_source bias_in 1k
+xbuf_bias bias_en bias_in vlogic 0 sg13g2_buf_1
+vgate_en gate_source 0 pwl(0 0 13u 0 13.005u {vddd} 32u {vddd} 32.005u 0)
+rgate_en gate_source gate_in 1k
+xbuf_gate gate_en gate_in vlogic 0 sg13g2_buf_1
+
+vsource source 0 1.7
+rsource source vin 50
+
+xdut vdda vddd 0 ibias vin vout bias_en gate_en kadwakebuffer
+cload vout 0 15p
+
+.options method=gear
+.control
+save v(vout) v(xdut.outa) i(vdda) i(vddd)
+tran 5n 36u
+let supply = -i(vdda) - i(vddd)
+meas tran powerdown_a avg supply from=8u to=10u
+meas tran active_a avg supply from=26u to=31u
+meas tran outa_asleep find v(xdut.outa) at=9u
+meas tran vout_awake find v(vout) at=31.9u
+meas tran vout_asleep find v(vout) at=35.9u
+let powerdown_na = powerdown_a * 1e9
+let active_ua = active_a * 1e6
+let sleep_step_mv = (vout_asleep - vout_awake) * 1000
+print outa_asleep vout_awake powerdown_na active_ua sleep_step_mv
+.endc
+.end
