@@ -2,32 +2,51 @@
 
 CORNER ?= typical
 CONFIG := signoff/kadwakebuffer.toml
-BENCHES := settle inl loop offset supply noise wake
-PYTHON ?= python3
+BENCHES := settle inl loop offset supply noise wake lvlshift
 
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+READY := $(VENV)/.ready
+CHECK := build/size/check
+
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all size sim wake test clean
+.PHONY: all size size-check sim wake test signoff clean
 
-all: rtl
+all: rtl size-check
 
 include mk/sequencer.mk
 
-size:
+# Python packages live in a venv of the checkout, so a fresh machine and an empty HOME need nothing else.
+$(READY):
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy matplotlib pytest
+	touch $@
+
+size: $(READY)
 	$(PYTHON) scripts/ekv_fit.py
 	$(PYTHON) scripts/size.py
 
-sim: rtl
+# the committed sizing, made again in build/ for the sign-off's rebuilt check
+size-check: $(READY)
+	$(PYTHON) scripts/ekv_fit.py --out $(CHECK)/ekv_fit.json
+	$(PYTHON) scripts/size.py --fit $(CHECK)/ekv_fit.json --out $(CHECK)
+
+sim: $(READY) rtl
 	@for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 
-wake: rtl
+wake: $(READY) rtl
 	signoff sim $(CONFIG) wake --corner $(CORNER)
 
-test: rtl
+test: $(READY) rtl
 	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
 
 clean:
 	rm -rf build

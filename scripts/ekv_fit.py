@@ -303,6 +303,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Fit EKV n, Kp and Vth of sg13_hv devices at every corner.")
     parser.add_argument("--reuse", action="store_true", help="fit the sweeps already in build/size")
     parser.add_argument("--jobs", type=int, default=MAX_JOBS, help="ngspice runs at a time, at most 2")
+    parser.add_argument("--out", type=Path, default=FIT_FILE, help="where the fit is written")
     args = parser.parse_args(argv)
 
     corners = read_corners()
@@ -312,7 +313,7 @@ def main(argv=None):
         paths = run_sweeps(corners, jobs=args.jobs)
 
     fits = {corner["name"]: fit_corner(corner, paths[corner["name"]]) for corner in corners}
-    write_fit(fits)
+    write_fit(fits, args.out)
     report(fits)
     return 0
 

@@ -1,0 +1,105 @@
+kadwakebuffer level shifter, both edges and VDDD absent
+.include ../circuits/lvlshift.spice
+.include ../circuits/tgate.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supplies
+* VDDA ramps up with the input low, so the first state is the power-up one.
+* The driver buffer and the loads have supplies of their own, so the shifter's
+* own draw can be read on vdda and vddd.
+vdda vdda 0 pwl(0 0 1u {vdd})
+vddd vddd 0 {vddd}
+vdriver vdriver 0 {vddd}
+vload vload 0 pwl(0 0 1u {vdd})
+
+* input through the kit buffer
+vstimulus stimulus 0 pulse(0 {vddd} 3u 1n 1n 3u 20u)
+rstimulus stimulus a 1k
+xdriver in a vdriver 0 sg13g2_buf_1
+cin in 0 10f
+
+xshift vdda vddd 0 in out out_b lvlshift
+
+* next stages
+cout out 0 100f
+vouta outa 0 1.1
+cvout vout 0 15p
+xgate vload 0 outa vout out opened tgate
+copened opened 0 20f
+
+* bias clamp gates on out_b
+cout_b out_b 0 100f
+xclamp1 0 out_b 0 0 sg13_hv_nmos w=2u l=0.6u ng=1
+xclamp2 0 out_b 0 0 sg13_hv_nmos w=2u l=0.6u ng=1
+xclamp3 0 out_b 0 0 sg13_hv_nmos w=2u l=0.6u ng=1
+
+.control
+set num_threads=1
+save v(in) v(out) v(out_b) v(vdda) v(vddd) i(vdda) i(vddd)
+tran 1n 9u
+let last = length(time) - 1
+let vdda_level = v(vdda)[last]
+let vddd_level = v(vddd)[last]
+
+* power-up state
+meas tran out_powerup find v(out) at=2.9u
+meas tran out_b_powerup find v(out_b) at=2.9u
+meas tran idda_powerup avg i(vdda) from=2.5u to=2.9u
+meas tran iddd_powerup avg i(vddd) from=2.5u to=2.9u
+let idda_powerup_na = -1e9*idda_powerup
+let iddd_powerup_na = -1e9*iddd_powerup
+print idda_powerup_na iddd_powerup_na
+
+if vddd_level > 0.5
+  * levels and static draw after each edge
+  meas tran out_high find v(out) at=5.9u
+  meas tran out_b_low find v(out_b) at=5.9u
+  meas tran out_low find v(out) at=8.9u
+  meas tran out_b_high find v(out_b) at=8.9u
+  meas tran idda_on avg i(vdda) from=5.5u to=5.9u
+  meas tran iddd_on avg i(vddd) from=5.5u to=5.9u
+  meas tran idda_off avg i(vdda) from=8.5u to=8.9u
+  meas tran iddd_off avg i(vddd) from=8.5u to=8.9u
+  let idda_on_na = -1e9*idda_on
+  let iddd_on_na = -1e9*iddd_on
+  let idda_off_na = -1e9*idda_off
+  let iddd_off_na = -1e9*iddd_off
+  print idda_on_na iddd_on_na idda_off_na iddd_off_na
+
+  * delays, taken only when the output has reached its new level
+  let in_mid = 0.5*vddd_level
+  let out_mid = 0.5*vdda_level
+  meas tran t_in_rise when v(in)=in_mid rise=1
+  meas tran t_in_fall when v(in)=in_mid fall=1
+  if out_high > 0.9*vdda_level
+    meas tran t_out_rise when v(out)=out_mid rise=1
+    let delay_rise_ns = 1e9*(t_out_rise - t_in_rise)
+    print delay_rise_ns
+  end
+  if out_b_low < 0.1*vdda_level
+    meas tran t_out_b_fall when v(out_b)=out_mid fall=1
+    let delay_rise_b_ns = 1e9*(t_out_b_fall - t_in_rise)
+    print delay_rise_b_ns
+  end
+  if out_low < 0.1*vdda_level
+    meas tran t_out_fall when v(out)=out_mid fall=1 from=6u
+    let delay_fall_ns = 1e9*(t_out_fall - t_in_fall)
+    print delay_fall_ns
+  end
+  if out_b_high > 0.9*vdda_level
+    meas tran t_out_b_rise when v(out_b)=out_mid rise=1 from=6u
+    let delay_fall_b_ns = 1e9*(t_out_b_rise - t_in_fall)
+    print delay_fall_b_ns
+  end
+else
+  * VDDD absent
+  meas tran out_absent find v(out) at=8.9u
+  meas tran out_b_absent find v(out_b) at=8.9u
+  meas tran idda_absent avg i(vdda) from=8.5u to=8.9u
+  meas tran iddd_absent avg i(vddd) from=8.5u to=8.9u
+  let idda_absent_na = -1e9*idda_absent
+  let iddd_absent_na = -1e9*iddd_absent
+  print idda_absent_na iddd_absent_na
+end
+.endc
+.end

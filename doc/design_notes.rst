@@ -1,0 +1,57 @@
+Design notes
+============
+
+Each entry is a failure met while building kadwakebuffer, with its cause and its fix, and the run
+that showed each.
+
+Bias generator could not start
+------------------------------
+
+The first bias netlist put a VBNC cascode on the VBP and VBPC branches. Read through at power-up,
+VBNC comes only from the branch mirrored off VBP, and VBP only flows once VBNC has turned its
+cascode on, so with every line at its clamp level the loop has a stable state with no current.
+The cascodes on those two branches were removed before the first simulation. Start-up now runs
+from IBIAS into the VBN diode, then VBP, then VBNC, and each bench shows it by starting from its
+operating point or from power-down (the supply and wake benches).
+
+Cascode in triode at VOUT of 0.5 V when hot
+-------------------------------------------
+
+The first headroom table from ``make size``, with the triode device of the VBNC generator at
+2 um by 3 um, gave the NMOS cascode -2 mV over saturation at slow_hot and -5 mV at fast_hot, at
+VOUT of 0.5 V, while the sinks had 185 mV. The triode device set the sinks' VDS too high, and
+the sinks' and cascodes' VDSsat both grow with temperature, so the cascode lost its share.
+Widening the triode device to 3 um moved about 70 mV from the sinks to the cascodes. The table
+then reads at least 105 mV on every stacked device at slow and at least 65 mV at slow_hot and
+fast_hot (``make size``, ``sizing/headroom.txt``).
+
+Level shifter did not flip at skewed_cold
+-----------------------------------------
+
+With pull-downs of 0.5 um and 0.3 um, the shifter's output stayed low at skewed_cold and at slow.
+The slow hv NMOS has about 0.45 V of overdrive on 1.08 V, against the PMOS latch on 3.6 V. The
+pull-downs were made 3 um wide with a 0.3 um by 2 um latch, which flips in 1.5 ns at skewed_cold
+and still flips with the pull-downs cut to 0.8 um (``benches/lvlshift.sp`` at every corner).
+
+Extra clock edges in the cosimulated sequencer
+----------------------------------------------
+
+In the first wake runs the SETTLE state lasted 32 cycles instead of 35 and the wake time came out
+5.95 us instead of 6.25 us. The clock's adc_bridge had a band of 20 mV, and whenever a time step
+fell inside it the bridge gave X, which Icarus took as two rising edges. The bridge now has no
+band (``in_low`` equal to ``in_high`` at half of VDDD), and the counted edges and the wake time
+came out exact (6.2524 us at typical, ``signoff sim ... wake``).
+
+Wake error lost to the resolution of meas
+-----------------------------------------
+
+The first wake run at typical printed ``error_mv`` of exactly 1e-3, because ``meas`` keeps seven
+digits, which is 1 uV at 1.7 V. The bench now measures the load's deviation from a rounded final
+value at both instants and subtracts them, and gave 8.3e-5 mV at typical.
+
+A dead buffer would pass the wake error
+---------------------------------------
+
+With GATE_EN held low in a scratch wake run, the load stayed at 0 V at RDY and at the end, so the
+wake error read zero. The bench now computes ``error_mv`` only when the load ends within 50 mV of
+VIN, and prints nan otherwise, which fails its row and leaves the wake time judged.

@@ -1,0 +1,78 @@
+// The wake-up sequencer of kadwakebuffer enables the bias once power-down is
+// released, waits WAIT_BIAS cycles, closes the output gate, waits WAIT_GATE
+// cycles and raises RDY. The outputs are bits of the state register, which PD
+// and RST_N clear asynchronously, so the buffer sleeps even with the clock
+// stopped. Their release passes a two-flop synchroniser before the sequence starts.
+
+module wake_sequencer (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       pd,
+    input  logic [7:0] wait_bias,
+    input  logic [7:0] wait_gate,
+    output logic       bias_en,
+    output logic       gate_en,
+    output logic       rdy
+);
+
+    // state encoding, one bit for each output
+    localparam logic [2:0] SLEEP  = 3'b000;
+    localparam logic [2:0] BIAS   = 3'b001;
+    localparam logic [2:0] SETTLE = 3'b011;
+    localparam logic [2:0] READY  = 3'b111;
+
+    logic       clear_n;
+    logic [1:0] release_sync;
+    logic [2:0] state;
+    logic [7:0] bias_count;
+    logic [7:0] gate_count;
+
+    assign clear_n = rst_n & ~pd;
+
+    // release synchroniser
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n)
+            release_sync <= 2'b00;
+        else
+            release_sync <= {release_sync[0], 1'b1};
+    end
+
+    // A count of 0 or 1 leaves its state on the next edge, so 0 waits one cycle.
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n) begin
+            state      <= SLEEP;
+            bias_count <= 8'd0;
+            gate_count <= 8'd0;
+        end else begin
+            case (state)
+                SLEEP:
+                    if (release_sync[1]) begin
+                        state      <= BIAS;
+                        bias_count <= wait_bias;
+                    end
+                BIAS:
+                    if (bias_count <= 8'd1) begin
+                        state      <= SETTLE;
+                        gate_count <= wait_gate;
+                    end else begin
+                        bias_count <= bias_count - 8'd1;
+                    end
+                SETTLE:
+                    if (gate_count <= 8'd1)
+                        state <= READY;
+                    else
+                        gate_count <= gate_count - 8'd1;
+                READY:
+                    state <= READY;
+                default:
+                    state <= SLEEP;
+            endcase
+        end
+    end
+
+    // registered outputs
+    assign bias_en = state[0];
+    assign gate_en = state[1];
+    assign rdy     = state[2];
+
+endmodule
