@@ -15,8 +15,8 @@ xmb6 vbpc vbpc vdda vdda sg13_hv_pmos w=2u l=2u ng=1      ; narrow diode puts VB
 
 * cascode bias for the NMOS sinks
 xmb8 vbnc vbp vdda vdda sg13_hv_pmos w=39u l=1u ng=6   ; tail unit
-xmb9 vbnc vbnc vbnc_m vss sg13_hv_nmos w=45u l=0.6u ng=6   ; cascode replica at the density of xm5
-xmb10 vbnc_m vbnc vss vss sg13_hv_nmos w=3u l=3u ng=1    ; triode, holds the sinks 105 mV over saturation at slow and leaves the cascodes 65 mV hot
+xmb9 vbnc vbnc vbnc_m vss sg13_hv_nmos w=84u l=1u ng=12   ; cascode replica at the density of xm5
+xmb10 vbnc_m vbnc vss vss sg13_hv_nmos w=3.5u l=3u ng=1   ; triode, holds the sinks 100 mV over saturation at slow and leaves the cascodes 70 mV hot
 
 * power-down clamps
 xc1 ibias en_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1   ; small, it only holds a line at VSS

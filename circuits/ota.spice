@@ -13,8 +13,8 @@ xm3 fold_p vbn vss vss sg13_hv_nmos w=140u l=4u ng=20   ; five sink units, 25 uA
 xm4 fold_n vbn vss vss sg13_hv_nmos w=140u l=4u ng=20   ; matched to xm3
 
 * cascodes
-xm5 mirror vbnc fold_p vss sg13_hv_nmos w=135u l=0.6u ng=18   ; IC 0.3 at slow_hot keeps the stack low at VOUT of 0.5 V
-xm6 outa vbnc fold_n vss sg13_hv_nmos w=135u l=0.6u ng=18   ; matched to xm5
+xm5 mirror vbnc fold_p vss sg13_hv_nmos w=256u l=1u ng=32   ; IC 0.3 at slow_hot keeps the stack low at VOUT of 0.5 V, L of 1 um for the gain
+xm6 outa vbnc fold_n vss sg13_hv_nmos w=256u l=1u ng=32   ; matched to xm5
 
 * low-voltage cascode mirror
 xm9 mirror_s mirror vdda vdda sg13_hv_pmos w=75u l=1u ng=10   ; IC 3, small gate area keeps the mirror pole high

@@ -55,3 +55,20 @@ A dead buffer would pass the wake error
 With GATE_EN held low in a scratch wake run, the load stayed at 0 V at RDY and at the end, so the
 wake error read zero. The bench now computes ``error_mv`` only when the load ends within 50 mV of
 VIN, and prints nan otherwise, which fails its row and leaves the wake time judged.
+
+Open-loop gain short of the stretch row
+---------------------------------------
+
+The first full sign-off run gave 73.8 dB of open-loop gain at slow (74.1 dB at typical) against
+the 80 dB stretch row. The operating point at slow showed the NMOS side of the output setting
+the output resistance, about 23 MOhm against 520 MOhm on the PMOS side, because the 0.6 um
+cascodes have an intrinsic gain of only about 70 and the sinks, held close to saturation for the
+swing at 0.5 V, have about 2.8 uS of output conductance.
+
+Attempt 1 lengthened the NMOS cascodes and their replica to 1 um at the same IC of 0.3 (256 um
+wide). The cascode margin at VOUT of 0.5 V then fell to 47 mV at slow_hot, so the triode device
+of the VBNC generator was widened from 3 um to 3.5 um, which gave 71 mV there and at least
+101 mV at slow. The gain rose to 79.1 dB at slow and 80.3 dB at fast_hot, still short of the row
+at four corners, with every binding row still met (``signoff run signoff/kadwakebuffer.toml``).
+The next step would lower the sinks' IC to gain margin above their saturation knee, at the cost
+of twice their area.

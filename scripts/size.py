@@ -94,8 +94,8 @@ def design(fit=None):
         (["ota.xm1", "ota.xm2"], "sg13_hv_pmos", tail / 2, pair_ic, "slow_hot", 1.0, 1, "settling gm and offset"),
         (["bias.xmb0", "bias.xmb2", "bias.xmb5"], "sg13_hv_nmos", UNIT_CURRENT, 4.0, "slow_hot", 4.0, 1, "sink unit"),
         (["ota.xm3", "ota.xm4"], "sg13_hv_nmos", UNIT_CURRENT, 4.0, "slow_hot", 4.0, 5, "five sink units"),
-        (["ota.xm5", "ota.xm6"], "sg13_hv_nmos", branch, 0.3, "slow_hot", 0.6, 1, "low stack at VOUT of 0.5 V"),
-        (["bias.xmb9"], "sg13_hv_nmos", UNIT_CURRENT, 0.3, "slow_hot", 0.6, 1, "cascode replica"),
+        (["ota.xm5", "ota.xm6"], "sg13_hv_nmos", branch, 0.3, "slow_hot", 1.0, 1, "low stack at VOUT of 0.5 V"),
+        (["bias.xmb9"], "sg13_hv_nmos", UNIT_CURRENT, 0.3, "slow_hot", 1.0, 1, "cascode replica"),
         (["ota.xm9", "ota.xm10"], "sg13_hv_pmos", branch, 3.0, "typical", 1.0, 1, "mirror pole"),
         (["ota.xm7", "ota.xm8"], "sg13_hv_pmos", branch, 1.0, "typical", 0.5, 1, "mirror cascode"),
     ], pair_ic

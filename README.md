@@ -30,15 +30,15 @@ worst corner is named.
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Settling to 0.24 mV, 0.5 to 1.7 V into 15 pF | at most 5 us | 1.70 us typical, 1.98 us | slow_hot |
-| INL, 0.5 to 1.7 V | at most 0.6 mV | 0.015 mV | fast_hot |
-| Phase margin, 10 and 15 pF, -40 and 105 C | at least 60 deg | 90.3 deg | fast_hot, 10 pF, -40 C |
-| Phase margin, gate open, -40 and 105 C | at least 45 deg | 79.4 deg | fast_hot, -40 C |
-| Input offset sigma, 30 fixed-seed samples | at most 2.5 mV | 1.67 mV | typical |
-| Wake-up, PD low to RDY | at most 10 us | 6.25 us | skewed_cold |
+| INL, 0.5 to 1.7 V | at most 0.6 mV | 0.011 mV | fast_hot |
+| Phase margin, 10 and 15 pF, -40 and 105 C | at least 60 deg | 89.8 deg | fast_hot, 10 pF, -40 C |
+| Phase margin, gate open, -40 and 105 C | at least 45 deg | 77.1 deg | fast_hot, -40 C |
+| Input offset sigma, 30 fixed-seed samples | at most 2.5 mV | 1.66 mV | typical |
+| Wake-up, PD low to RDY | at most 10 us | 6.25 us | fast_hot |
 | Load error at RDY | at most 1 mV | 0.0002 mV | slow_hot |
 | Supply current, active | at most 100 uA | 64.7 uA | typical |
-| Supply current, power-down, reference off | at most 100 nA | 5.6 nA | fast_hot |
-| Open-loop gain (stretch) | at least 80 dB | 73.8 dB, missed | slow |
+| Supply current, power-down, reference off | at most 100 nA | 5.9 nA | fast_hot |
+| Open-loop gain (stretch) | at least 80 dB | 79.1 dB, missed | slow |
 | Output noise 1 Hz to 1 MHz, .noise estimate (stretch) | at most 40 uV | 32.9 uV | typical |
 | Sequencer bench, failed checks | 0 | 0 | Icarus |
 | Sequencer unknown outputs after reset | 0 | 0 | Icarus |
