@@ -8,8 +8,7 @@ xm2 latch vddd in vss sg13_hv_nmos w=3u l=0.6u ng=1       ; matched to xm1
 
 * latch
 xm3 latch latch_b vdda vdda sg13_hv_pmos w=0.3u l=2u ng=1   ; weak, so 1.08 V on xm1 or xm2 wins against 3.6 V here
-xm4 latch_b latch vdda vdda sg13_hv_pmos w=0.3u l=2u ng=1
-
+xm4 latch_b latch vdda vdda sg13_hv_pmos w=0.3u l=2u ng=1   ; matched to xm3
 * keepers
 * With VDDD absent both pull-downs are off. xm5 makes the latch power up off, and the
 * leakage of xm6 drifts a latch that was left on back to off, within about a millisecond when hot.
@@ -17,8 +16,8 @@ xm5 latch latch_b vss vss sg13_hv_nmos w=0.3u l=2u ng=1     ; only conducts in t
 xm6 latch_b vdda vdda vdda sg13_hv_pmos w=4u l=0.5u ng=1    ; off device, its leakage outweighs that of xm1
 
 * output drivers
-xm7 out latch_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xm7 out latch_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1   ; 2 to 1 against xm8 for a mid-rail trip
 xm8 out latch_b vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1     ; 100 fF in a few ns
-xm9 out_b latch vss vss sg13_hv_nmos w=1u l=0.6u ng=1
-xm10 out_b latch vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1
+xm9 out_b latch vss vss sg13_hv_nmos w=1u l=0.6u ng=1   ; matched to xm7
+xm10 out_b latch vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1   ; matched to xm8
 .ends

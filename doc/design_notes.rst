@@ -72,3 +72,15 @@ of the VBNC generator was widened from 3 um to 3.5 um, which gave 71 mV there an
 at four corners, with every binding row still met (``signoff run signoff/kadwakebuffer.toml``).
 The next step would lower the sinks' IC to gain margin above their saturation knee, at the cost
 of twice their area.
+
+Level shifter left on when VDDD is lost
+---------------------------------------
+
+The keepers of the level shifter make it power up off with VDDD absent at every corner
+(``benches/lvlshift.sp`` with VDDD at 0 V). A shifter that was on when VDDD went away, though,
+returns to off only as the leakage of its keeper PMOS outweighs that of its pull-down: about
+0.14 ms at fast_hot, 1 ms at slow_hot, 50 ms at typical and never when cold (scratch runs of the
+shifter alone). Static CMOS with no current drawn cannot tell VDDD absent from a low input, and a
+keeper that fights the on state draws microamps against the power-down budget. In normal use the
+sequencer drops both enables before VDDD is switched off, so the case is left open on the
+pending list.

@@ -27,7 +27,7 @@ LINEAR_START = 0.1          # the slew hands over to linear settling about here
 BAND = 0.24e-3
 UNIT_CURRENT = 5e-6         # one IBIAS unit
 
-# offset shares, with the kit's Vth mismatch per device (sg13g2_moshv_mismatch.lib)
+# offset shares, with the Vth mismatch per device of the kit's hv mismatch models
 AVT_PMOS = 4.5e-3 * 1e-6    # V m
 AVT_NMOS = 7.0e-3 * 1e-6
 PAIR_SHARE = 0.8e-3

@@ -6,7 +6,7 @@ from netlist import all_instances, instances, number, subckt_names, CIRCUITS
 
 MOS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
 
-# kit model ranges, from the header of cornerMOShv.lib
+# fitted range of the kit's hv MOS models
 L_MODEL = {"sg13_hv_nmos": 0.45e-6, "sg13_hv_pmos": 0.40e-6}
 # VGS of 3.3 V is rated from these lengths, and every hv device here may see VDDA
 L_RATED = {"sg13_hv_nmos": 0.6e-6, "sg13_hv_pmos": 0.5e-6}

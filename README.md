@@ -71,7 +71,7 @@ the wake-up transient alone, and `make size` refits the devices and rewrites `si
 configuration in `signoff/`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means every failure is on the pending list.
 
-## Layout of the repository
+## Repository
 
 | Folder | Contents |
 |---|---|
