@@ -25,6 +25,7 @@ xc3 vbnc en_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1   ; small, it only holds a l
 xc4 vbp en vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1   ; small, it only holds a line at VDDA
 xc5 vbpc en vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1   ; small, it only holds a line at VDDA
 * estimated wire loads
+* Parasitic estimates, not devices. The bias lines cross the core, about 1 mm of route each.
 cw1 vbn vss 100f
 cw2 vbp vss 100f
 cw3 vbnc vss 100f

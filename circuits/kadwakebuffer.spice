@@ -17,6 +17,7 @@ xcore vdda vss ibias vin vinn outa en en_b opened core
 xtg vdda vss outa vout gate opened tgate
 
 * estimated wire loads
+* Parasitic estimates, not devices, for the routes between the blocks.
 cw1 outa vss 100f
 cw2 vinn vss 30f
 cw3 vout vss 50f

@@ -30,6 +30,7 @@ xm14 clamp_mid opened vss vss sg13_hv_nmos w=2u l=0.6u ng=1   ; matched to xm13
 xc1 outa vss cap_cmim w=36.5u l=36.5u   ; 2 pF holds the loop with the gate open
 
 * estimated wire loads
+* Parasitic estimates, not devices, at about 0.1 fF per um of route. They go once the core is drawn.
 cw1 tail vss 30f
 cw2 fold_p vss 40f
 cw3 fold_n vss 40f

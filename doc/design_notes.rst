@@ -47,7 +47,8 @@ Wake error lost to the resolution of meas
 
 The first wake run at typical printed ``error_mv`` of exactly 1e-3, because ``meas`` keeps seven
 digits, which is 1 uV at 1.7 V. The bench now measures the load's deviation from a rounded final
-value at both instants and subtracts them, and gave 8.3e-5 mV at typical.
+value at both instants and subtracts them, and gave 8.3e-5 mV at typical (``signoff sim
+signoff/kadwakebuffer.toml wake --corner typical``).
 
 A dead buffer would pass the wake error
 ---------------------------------------
@@ -55,6 +56,22 @@ A dead buffer would pass the wake error
 With GATE_EN held low in a scratch wake run, the load stayed at 0 V at RDY and at the end, so the
 wake error read zero. The bench now computes ``error_mv`` only when the load ends within 50 mV of
 VIN, and prints nan otherwise, which fails its row and leaves the wake time judged.
+
+A failed figure voided the whole wake run
+-----------------------------------------
+
+An early wake bench printed ``error_mv = failed`` when the load did not follow the input. The
+sign-off took that line as a failed measure and, since the name appears more than once in the
+deck, voided every figure of the run, the wake time among them. The bench now prints nan, which
+fails only its own row.
+
+Loop bench stopped on an unsaved vector
+---------------------------------------
+
+The first loop runs at typical stopped with "vector vout is not available", because the deck
+saved only OUTA and VINN and then printed VOUT for its operating point. VOUT is now saved, and
+the seven runs of the bench (``signoff sim signoff/kadwakebuffer.toml loop --corner typical``)
+print their figures.
 
 Open-loop gain short of the stretch row
 ---------------------------------------

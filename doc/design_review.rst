@@ -36,7 +36,7 @@ list in ``signoff/pending``.
      - Weak keepers return each shifter to off when VDDD is absent.
      - ``benches/lvlshift.sp`` run with VDDD at 0 V powers up off at every corner. A shifter
        left on when VDDD is lost returns to off only by leakage (about 0.1 ms at fast_hot, never
-       when cold), which is listed, and the crossings run that keeps the case is pending.
+       when cold, in scratch runs of the shifter alone), which is listed, and the crossings run that keeps the case is pending.
    * - 3
      - Level shifters at sf, 3.6 V, 1.08 V and -40 C, which no corner covered. A slow NMOS
        with little overdrive faces a strong PMOS latch and may never flip, and RDY then rises

@@ -7,10 +7,10 @@ SEQUENCER_COSIM := build/wake_sequencer_cosim.vvp
 
 rtl: $(SEQUENCER_COSIM)
 
-# d_cosim loads the compiled design through Icarus's libvvp, so the wrapper must be the only root.
-$(SEQUENCER_COSIM): tb/wake_sequencer_cosim.sv $(SEQUENCER_RTL)
+# d_cosim loads the compiled design through Icarus's libvvp, with the sequencer as its only root.
+$(SEQUENCER_COSIM): $(SEQUENCER_RTL)
 	mkdir -p $(dir $@)
-	iverilog -g2012 -Wall -Wno-timescale -s wake_sequencer_cosim -o $@ $^
+	iverilog -g2012 -Wall -s wake_sequencer -o $@ $^
 
 sequencer-sim:
 	scripts/sequencer_sim.sh

@@ -4,6 +4,8 @@
 // and RST_N clear asynchronously, so the buffer sleeps even with the clock
 // stopped. Their release passes a two-flop synchroniser before the sequence starts.
 
+`timescale 1ns/1ps
+
 module wake_sequencer (
     input  logic       clk,
     input  logic       rst_n,
