@@ -21,7 +21,7 @@ FIT_FILE = ROOT / "sizing" / "ekv_fit.json"
 SWEEP_DIR = ROOT / "build" / "size"
 COMMAND = "python3 scripts/ekv_fit.py"
 
-DEVICES = {"sg13_hv_nmos": (0.6, 1.0, 2.0, 4.0), "sg13_hv_pmos": (0.5, 1.0, 2.0, 4.0)}
+DEVICES = {"sg13_hv_nmos": (0.6, 1.0, 2.0, 4.0, 5.0), "sg13_hv_pmos": (0.5, 1.0, 2.0, 4.0)}
 WIDTH_UM = 10.0
 FINGERS = 2
 VDS = 1.2
@@ -31,6 +31,7 @@ IC_FIT = (0.05, 20.0)
 IC_CHECK = (0.1, 10.0)
 BOLTZMANN_EV = 8.617333262e-5
 MAX_JOBS = 2
+SIGNIFICANT_DIGITS = 4
 
 
 # EKV relations
@@ -269,6 +270,17 @@ def fit_corner(corner, sweep_path):
 
 # Writer
 
+def rounded(value, digits=SIGNIFICANT_DIGITS):
+    """Floats cut to the digits the fit has, so that the file is the same on every machine."""
+    if isinstance(value, dict):
+        return {key: rounded(item, digits) for key, item in value.items()}
+    if isinstance(value, list):
+        return [rounded(item, digits) for item in value]
+    if isinstance(value, float) and value != 0.0 and math.isfinite(value):
+        return float(f"{value:.{digits - 1}e}")
+    return value
+
+
 def write_fit(fits, path=FIT_FILE):
     document = {
         "generated_by": f"scripts/ekv_fit.py ({COMMAND})",
@@ -281,7 +293,7 @@ def write_fit(fits, path=FIT_FILE):
             "pmos_sign": "PMOS voltages are source-referenced magnitudes (VSG, VSD, |Vth|)",
             "kp": "kp_a_per_v2 is Ispec / (2 n (W/L) UT^2) with drawn W and L",
         },
-        "corners": fits,
+        "corners": rounded(fits),
     }
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(document, indent=2) + "\n")

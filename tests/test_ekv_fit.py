@@ -117,7 +117,7 @@ def test_fit_reproduces_the_sweeps(corner, device):
     vgs, currents = ekv_fit.read_sweep(sweep_file(corner))
     entry = fit_document()["corners"][corner]
     ut = ekv_fit.thermal_voltage(entry["temp_c"])
-    assert entry["ut_v"] == pytest.approx(ut)
+    assert entry["ut_v"] == pytest.approx(ut, rel=5e-4)
 
     failures = []
     for length in ekv_fit.DEVICES[device]:
