@@ -13,16 +13,17 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all size size-check sim wake test signoff clean
+.PHONY: all size size-check sim wake layout test signoff clean
 
-all: rtl size-check
+all: rtl size-check layout
 
 include mk/sequencer.mk
+include mk/layout_checks.mk
 
 # Python packages live in a venv of the checkout, so a fresh machine and an empty HOME need nothing else.
-$(READY):
+$(READY): requirements.txt
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy matplotlib pytest
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
 size: $(READY)
@@ -38,6 +39,16 @@ sim: $(READY) rtl
 	@for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
+
+# Magic exits 0 even when the script stops on an error, so its log is searched.
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/core.tcl
+	mkdir -p $(dir $@)
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		$(CURDIR)/layout/core.tcl $(CURDIR)/$@ > magic.log 2>&1 < /dev/null
+	! grep -q 'Error parsing' $(dir $@)magic.log
+	test -s $@
 
 wake: $(READY) rtl
 	signoff sim $(CONFIG) wake --corner $(CORNER)
