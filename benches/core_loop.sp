@@ -1,0 +1,50 @@
+kadwakebuffer core loop gain with the gate open, broken at the inverting input
+.include ../circuits/tgate.spice
+.include ../circuits/lvlshift.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supplies and reference
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vlogic vlogic 0 {vddd}
+iref vdda ibias 5u
+
+* enables from kit buffers
+vbias_en bias_source 0 {vddd}
+rbias_en bias_source bias_in 1k
+xbuf_bias bias_en bias_in vlogic 0 sg13g2_buf_1
+xls_bias vdda vddd 0 bias_en en en_b lvlshift
+vgate_en gate_source 0 0
+rgate_en gate_source gate_in 1k
+xbuf_gate gate_en gate_in vlogic 0 sg13g2_buf_1
+xls_gate vdda vddd 0 gate_en gate gate_b lvlshift
+
+vsource source 0 1.1
+rsource source vin 50
+
+* core and the open gate
+* No top-level route capacitance is added on OUTA, so the core sees its own 2 pF alone and the highest crossover.
+xdut vdda 0 ibias vin vinn outa en en_b opened core
+xgate vdda 0 outa vout gate opened tgate
+carray vout 0 15p
+
+* The inductor closes the loop at DC and opens it for AC, so the injection sees the loop gain.
+lbreak outa vinn 1e9
+cinject inject vinn 1
+vinject inject 0 dc 0 ac 1
+
+.control
+save v(outa) v(vinn) v(opened)
+op
+print v(outa) v(opened)
+ac dec 40 1 1g
+let loop_gain = -v(outa) / v(vinn)
+let loop_db = db(loop_gain)
+let loop_phase = 180 / pi * cph(loop_gain)
+meas ac gain_db find loop_db at=1
+meas ac crossover_hz when loop_db=0
+meas ac crossover_phase find loop_phase when loop_db=0
+let pm_deg = 180 + crossover_phase
+print gain_db crossover_hz pm_deg
+.endc
+.end
