@@ -1,13 +1,15 @@
 Design review
 =============
 
-The plan of kadwakebuffer was read, before any design work, by reviewers who had only the
-specification and the plan. They worked concrete cases through it by hand (headroom, range,
-stability, start-up, the logic's sequences and the run time of the sign-off) and reported
-only faults they could show. A second reading of the plan and the specification later added
-two cases (rows 11 and 12). The table keeps each case, the fix taken into the plan and what
-covers it now. "Pending" means the covering run is not built yet, and the case is on the open
-list in ``signoff/pending``.
+The plan of kadwakebuffer was reviewed before any design work against only the specification
+and the plan. Concrete cases were worked through it by hand (headroom, range, stability,
+start-up, the logic's sequences and the run time of the sign-off), and only faults that could
+be shown were kept (rows 1 to 10). Once the whole buffer met every binding row on its
+schematic at the five corners, a second review read the later parts of the plan (the drawn
+core, the model, the sequencer flow, the datasheet and the planted faults) against the built
+circuits and the sign-off's own rules (rows 11 to 19). The table keeps each case, the fix taken
+into the plan and what covers it now. "Pending" means the covering run is not built yet, and
+the case is on the open list in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +58,9 @@ list in ``signoff/pending``.
      - serious
      - Plant slips that clear a row by far: NMOS cascode gates on VBN, and the tail built from
        one unit instead of four.
-     - Pending: the two circuit faults are not planted yet.
+     - The cascode fault is planted with an entry aimed at the inl row, which does not catch
+       it, and a second entry aimed at the project's systematic_offset row, which does (see
+       below). The single-unit tail is not planted yet.
    * - 6
      - Power-down clears GATE_EN and BIAS_EN on one edge. The OUTA clamp can close before the
        gate's PMOS half opens and take charge from the array.
@@ -89,19 +93,123 @@ list in ``signoff/pending``.
      - wake_time and wake_error rows.
    * - 11
      - The settling row binds the extracted core at every corner, but the only configuration
-       judges schematics. Layout parasitics on the folding or mirror nodes could stretch the
-       settling past 5 us at slow_hot with DRC and LVS clean.
+       judged schematics. Layout parasitics on the folding or mirror nodes could stretch the
+       settling with DRC and LVS clean.
      - serious
-     - A configuration of kind analog for the drawn core runs the settle bench on the
-       extracted core with the gate and the 15 pF load at all five corners, held to the same
-       limit.
-     - Pending: the core is not drawn yet.
+     - The models configuration gets the core's layout key, so every locked row runs on the
+       extracted core with the schematic gate and shifters. The core's own configuration of
+       kind analog adds DRC, LVS, extraction and its phase-margin row.
+     - The settle and settle_typical rows on the extracted core at every corner
+       (``signoff run signoff/kadwakebuffer.toml``).
    * - 12
-     - The kit's latch-up rule LU.b and the wide-metal spacing rules (M1.e, Mn.e, TM2.bR) are
-       left to the kit's deck alone, while a second measurement of our own is required. A
-       deck that skipped or misjudged one would pass a bad layout.
+     - The kit's LU.b flags an N+ area only when no part of it lies within 20 um of a tie, so
+       an 80 um strip tied at one end passes, while the rule bounds every part of the area.
+     - serious
+     - A short script of our own measures the distance of every part of every N+ area outside
+       a well to the nearest P+ tie, and stands in under a 'tool:' row. The kit's deck judges
+       the wide-metal spacing rules (M1.e, Mn.e, TM2.bR) as the layout rules state them, so no
+       second checker is written for them.
+     - ``tests/test_latchup.py`` runs the script on small layouts just inside and just
+       outside 20 um, and ``make latchup`` runs it on the drawn core in CI.
+   * - 13
+     - The pair's bulk is on ``tail`` and the tail's on VDDA, so the tail units around the pair
+       in one N-well cannot match the schematic in LVS. Tying that well to VDDA would also
+       cost the 0.1 V of body effect that the headroom at 1.7 V relies on.
+     - serious
+     - The pair and its dummies sit in an N-well of their own tied to ``tail``. The tail units
+       and the bias PMOS sit in a separate VDDA well.
+     - LVS of the core in its own configuration (``signoff run signoff/core.toml``).
+   * - 14
+     - Once the core's layout key is set, the simulated core is the extraction of its GDS. A
+       circuit fault that patches only the netlist then leaves settling and INL where they
+       were, and the fault is reported as not caught.
+     - serious
+     - Each circuit fault patches ``layout/core.tcl`` too and rebuilds it with
+       ``build = "make layout"``. The core's LVS must still match under the patch.
+     - The faults check of the models configuration. The cascode patch changes
+       ``circuits/ota.spice`` and ``layout/core.tcl`` together, and the core's LVS matches
+       under it.
+   * - 15
+     - A model that takes its error against output level as v/a(v), with a(v) the small-signal
+       gain at 0.5, 1.1 and 1.7 V, gives about twelve times the transistors' INL (0.097
+       against 0.008 mV for 80 dB at mid-range and 74 dB at the ends). The follower's error
+       grows as the integral of dv/a(v).
+     - serious
+     - The model's static error against output level is fitted from the inl bench's DC sweep
+       at the same corner. The model bench prints the model's DC-sweep INL beside the
+       transistors'.
+     - Pending: the model is not built yet. Those two figures at every corner and
+       ``make linearity`` against the inl row will cover it.
+   * - 16
+     - The single-unit tail moves the transistors and the fitted model together, so
+       model_agreement stays within 10% and no figure of the model is seen to move. A fault
+       aimed at spec:settle does not run the model bench at all.
+     - serious
+     - A second entry for the same patch is aimed at a figure of the model alone (a goal on
+       the fitted slew current, or a short command of our own), which passes on a clean copy.
+     - Pending: the model is not built yet.
+   * - 17
+     - The sign-off's values file says schematic for a bench whenever any of its cells has no
+       layout. A datasheet built from it would publish the extracted core's settling as a
+       schematic figure.
      - moderate
-     - A short script of our own measures the N+ to substrate-tie distance and the listed
-       wide-metal spacings on the drawn core. It is tested on small layouts just inside and
-       just outside each limit, and runs in CI.
-     - Pending: the core is not drawn yet.
+     - The datasheet takes the label from the configuration (core extracted, gate and
+       shifters schematic, model rows model), with a short test on a sample values file.
+     - Pending: the datasheet is not built yet.
+   * - 18
+     - The kit's Magic generator for cap_cmim draws at most 30 um a side and clamps larger
+       values, so a 36.5 um square MIM comes out 32% small and fails LVS.
+     - moderate
+     - Four units of 18.25 um square, in the schematic too (``xc1`` to ``xc4`` in the OTA).
+     - LVS of the core in its own configuration.
+   * - 19
+     - The sign-off puts the extracted cells first in ``$SIGNOFF_NETLIST``, and ngspice keeps
+       the first definition of a subcircuit. A model named ``core`` would simulate the
+       transistors and agree with them by construction.
+     - moderate
+     - The model's subcircuit is ``core_model``, with its own wrapper.
+     - Pending: the model is not built yet. A short test will check that the model's settle
+       deck instantiates ``core_model`` and no kit device.
+
+The second review found the layout capacitance on the folding nodes small beside their 1 pF of
+device capacitance, and the CI time within 30 minutes with the extracted core, the faults, the
+model bench and the flow.
+
+Cascode fault
+-------------
+
+The second review left open whether the cascode gates on VBN move INL past the 0.6 mV limit.
+They do not. In a scratch operating-point run at typical the folding nodes fall to about 0.1 V,
+and the open-loop gain of the loop bench drops from 81 to 51 dB. The follower's error, though,
+changes little over the input range, so it shows mostly as an offset of 2.6 to 5.5 mV
+(offset_mid_mv of the inl bench) and the INL stays far under the limit. The INL figures below
+come from ``signoff sim signoff/kadwakebuffer.toml inl --schematic`` at each corner, without
+and with ``tests/faults/cascode_gates_on_vbn.patch``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - INL, clean (mV)
+     - INL, cascode fault (mV)
+   * - typical
+     - 0.005
+     - 0.086
+   * - slow
+     - 0.004
+     - 0.099
+   * - slow_hot
+     - 0.009
+     - 0.092
+   * - fast_hot
+     - 0.011
+     - 0.087
+   * - skewed_cold
+     - 0.007
+     - 0.095
+
+``signoff run signoff/kadwakebuffer.toml --only faults`` reports the inl entry as not caught,
+and it stays on the open list as a miss. The same patch moves the systematic offset at 1.1 V
+from 0.10 to 0.50 mV in the clean design to several millivolts (3.8 mV at typical on the
+extracted core), so a second entry aims it at the project's own systematic_offset row (at most
+1 mV in magnitude at every corner), which the same run reports as caught.
