@@ -13,7 +13,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all size size-check sim wake layout test signoff clean
+.PHONY: all size size-check sim wake layout crossings test signoff clean
 
 all: rtl size-check layout
 
@@ -52,6 +52,10 @@ $(CORE_GDS): layout/core.tcl
 
 wake: $(READY) rtl
 	signoff sim $(CONFIG) wake --corner $(CORNER)
+
+# once-only runs at the crossings of the specification's ranges, outside CI
+crossings: $(READY) rtl layout
+	$(PYTHON) scripts/crossings.py
 
 test: $(READY) rtl
 	$(PYTHON) -m pytest -q tests

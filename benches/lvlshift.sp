@@ -1,4 +1,4 @@
-kadwakebuffer level shifter, both edges and VDDD absent
+kadwakebuffer level shifter, both edges, VDDD absent and VDDD lost while on
 .include ../circuits/lvlshift.spice
 .include ../circuits/tgate.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -7,13 +7,14 @@ kadwakebuffer level shifter, both edges and VDDD absent
 * VDDA ramps up with the input low, so the first state is the power-up one.
 * The driver buffer and the loads have supplies of their own, so the shifter's
 * own draw can be read on vdda and vddd.
+* VDDD and the driver's supply fall together at 12 us with the shifter on, as when the logic domain is switched off.
 vdda vdda 0 pwl(0 0 1u {vdd})
-vddd vddd 0 {vddd}
-vdriver vdriver 0 {vddd}
+vddd vddd 0 pwl(0 {vddd} 12u {vddd} 13u 0)
+vdriver vdriver 0 pwl(0 {vddd} 12u {vddd} 13u 0)
 vload vload 0 pwl(0 0 1u {vdd})
 
 * input through the kit buffer
-vstimulus stimulus 0 pulse(0 {vddd} 3u 1n 1n 3u 20u)
+vstimulus stimulus 0 pwl(0 0 3u 0 3.001u {vddd} 6u {vddd} 6.001u 0 10u 0 10.001u {vddd})
 rstimulus stimulus a 1k
 xdriver in a vdriver 0 sg13g2_buf_1
 cin in 0 10f
@@ -35,11 +36,13 @@ xclamp3 0 out_b 0 0 sg13_hv_nmos w=2u l=0.6u ng=1
 
 .control
 set num_threads=1
-save v(in) v(out) v(out_b) v(vdda) v(vddd) i(vdda) i(vddd)
-tran 1n 9u
+save v(in) v(out) v(out_b) v(vdda) v(vddd) i(vdda) i(vddd) v(xshift.lost)
+
+* Steps are held to 10 ns, which keeps the delays within a few ps of 1 ns steps and the run after the loss short.
+tran 1n 120u 0 10n
 let last = length(time) - 1
 let vdda_level = v(vdda)[last]
-let vddd_level = v(vddd)[last]
+meas tran vddd_level find v(vddd) at=8.9u
 
 * power-up state
 meas tran out_powerup find v(out) at=2.9u
@@ -65,6 +68,9 @@ if vddd_level > 0.5
   let idda_off_na = -1e9*idda_off
   let iddd_off_na = -1e9*iddd_off
   print idda_on_na iddd_on_na idda_off_na iddd_off_na
+  meas tran lost_on find v(xshift.lost) at=5.9u
+  let lost_on_mv = 1000*lost_on
+  print lost_on_mv
 
   * delays, taken only when the output has reached its new level
   let in_mid = 0.5*vddd_level
@@ -82,14 +88,37 @@ if vddd_level > 0.5
     print delay_rise_b_ns
   end
   if out_low < 0.1*vdda_level
-    meas tran t_out_fall when v(out)=out_mid fall=1 from=6u
+    meas tran t_out_fall when v(out)=out_mid fall=1 from=6u to=9u
     let delay_fall_ns = 1e9*(t_out_fall - t_in_fall)
     print delay_fall_ns
   end
   if out_b_high > 0.9*vdda_level
-    meas tran t_out_b_rise when v(out_b)=out_mid rise=1 from=6u
+    meas tran t_out_b_rise when v(out_b)=out_mid rise=1 from=6u to=9u
     let delay_fall_b_ns = 1e9*(t_out_b_rise - t_in_fall)
     print delay_fall_b_ns
+  end
+
+  * VDDD lost while on
+  * The figure runs from VDDD below 0.4 V to out below 10% of VDDA. It reads 0 where the
+  * detector trips before VDDD reaches 0.4 V, and nan where out is still up 106 us later.
+  meas tran out_before_loss find v(out) at=11.9u
+  meas tran out_after_loss find v(out) at=119u
+  meas tran out_b_after_loss find v(out_b) at=119u
+  meas tran idda_lost avg i(vdda) from=118u to=119u
+  let idda_lost_na = -1e9*idda_lost
+  print idda_lost_na
+  let out_off_level = 0.1*vdda_level
+  if (out_before_loss > 0.9*vdda_level) and (out_after_loss < out_off_level)
+    meas tran t_vddd_low when v(vddd)=0.4 fall=1
+    meas tran t_out_off when v(out)=out_off_level fall=1 from=11.9u
+    meas tran vddd_at_off find v(vddd) at=t_out_off
+    let vddd_loss_off_us = 1e6*(t_out_off - t_vddd_low)
+    if vddd_loss_off_us < 0
+      let vddd_loss_off_us = 0
+    end
+    print vddd_loss_off_us
+  else
+    echo vddd_loss_off_us = nan
   end
 else
   * VDDD absent

@@ -90,14 +90,102 @@ at four corners, with every binding row still met (``signoff run signoff/kadwake
 The next step would lower the sinks' IC to gain margin above their saturation knee, at the cost
 of twice their area.
 
+Attempt 2 tried two changes in scratch copies, each run with the loop bench at slow and
+fast_hot (``signoff sim signoff/kadwakebuffer.toml loop --corner slow``). Doubling the input pair
+to 128 um at IC 1 raised the gain to 80.9 dB at slow, and NMOS cascodes of 1.5 um at the same
+IC of 0.3 (384 um wide) gave 81.3 dB. Both cost the gate-open phase margin, 3 degrees with the
+wider pair and 4 degrees at fast_hot (77.1 to 73.1 degrees) with the longer cascodes, because
+their gate capacitance lands on the folding nodes or raises the crossover. Since the stretch row
+may take no margin from a binding row, neither was kept.
+
+Attempt 3 lengthened the sinks and their three bias units from 4 um to 5 um at the same width
+(IC 5 at slow_hot), which moves no capacitance onto the folding nodes. Their larger VDSsat took
+the sinks' own margin at slow under 100 mV with the VBNC triode device at 3.5 um, so that device
+was narrowed to 3.1 um. The headroom table of ``make size`` then reads 104 mV for the sinks at
+slow and 53 mV for the cascodes at slow_hot, inside the 100 mV and 50 mV that the sizing keeps.
+A 6 um sink gave more gain (81.7 dB) but left no triode width that met both margins. On the
+schematic the 5 um sinks give at least 80.7 dB at every corner. The gate-open phase margin at
+fast_hot moved from 77.1 to 77.3 degrees, INL at slow_hot from 0.0088 to 0.0087 mV and the
+offset sigma from 1.66 to 1.60 mV. Settling at slow_hot moved from 1.978 to 1.989 us, 0.5% of
+the figure and far inside the row (``signoff sim`` of the loop, inl, settle and offset benches on
+the schematic).
+
 Level shifter left on when VDDD is lost
 ---------------------------------------
 
-The keepers of the level shifter make it power up off with VDDD absent at every corner
-(``benches/lvlshift.sp`` with VDDD at 0 V). A shifter that was on when VDDD went away, though,
-returns to off only as the leakage of its keeper PMOS outweighs that of its pull-down: about
-0.14 ms at fast_hot, 1 ms at slow_hot, 50 ms at typical and never when cold (scratch runs of the
-shifter alone). Static CMOS with no current drawn cannot tell VDDD absent from a low input, and a
-keeper that fights the on state draws microamps against the power-down budget. In normal use the
-sequencer drops both enables before VDDD is switched off, so the case is left open on the
-pending list.
+A shifter that was on when VDDD went away stayed on. Its keepers make it power up off with
+VDDD absent, but a latch that is already on returned to off only as the leakage of its keeper
+PMOS outweighed that of its pull-down, which took about 0.14 ms at fast_hot, 1 ms at slow_hot,
+50 ms at typical and never ended when cold. The buffer kept its 65 uA all that time, and at
+fast_hot the shifter itself drew 14 uA 106 us after the loss. Static CMOS draws no current with
+VDDD up, so it cannot tell VDDD absent from a low input, and a keeper strong enough to fight the
+on state would draw microamps in power-down.
+
+The shifter now has a small ratioed detector that runs from its own output, so it draws only
+while the shifter is on. A diode-connected PMOS and a PMOS with its gate on VDDD (both 0.3 um by
+10 um) pull the node ``lost`` up from ``out``, and an NMOS with its gate on VDDD holds it low. Once
+VDDD has fallen to between 0.44 and 0.64 V, the PMOS pair wins, ``lost`` rises and an NMOS on the
+latch clears it to the off state (``out`` low, ``out_b`` high). In power-down both ends of the
+detector sit at VSS.
+
+The lvlshift bench now also drops VDDD and the driver's supply from their corner level to 0 V in
+1 us while the shifter is on, and prints ``vddd_loss_off_us``, the time from VDDD below 0.4 V
+until ``out`` is below 10% of VDDA. It reads 0 where the detector has already tripped, and nan
+where ``out`` is still up 106 us after the loss. The old shifter printed nan at every corner.
+
+=========== ======== ============ ============= ======== ======= ==========
+Corner      Off time VDDD at trip out at 119 us Off draw On draw Rise delay
+=========== ======== ============ ============= ======== ======= ==========
+typical     0 us     0.53 V       0.9 nV        0.06 nA  28 nA   1.15 ns
+slow        0 us     0.55 V       8 pV          0.05 nA  3.5 nA  1.67 ns
+slow_hot    0 us     0.45 V       29 nV         0.09 nA  15 nA   1.97 ns
+fast_hot    0 us     0.44 V       0.22 uV       0.21 nA  71 nA   0.95 ns
+skewed_cold 0 us     0.64 V       1.1 nV        0.05 nA  94 nA   1.49 ns
+=========== ======== ============ ============= ======== ======= ==========
+
+These come from ``signoff sim signoff/kadwakebuffer.toml lvlshift --corner NAME``. The off time
+is ``vddd_loss_off_us``, and the off and on draws are VDDA's with the input low and high. VDDD's
+draw is under 0.02 nA at every corner, and the off draw at fast_hot was 0.15 nA before. The
+detector's cost is its on-state draw, about 0.06 uA on the active current at typical for the two
+shifters. The rise delay at skewed_cold is unchanged at 1.49 ns. With VDDD at 0 V from the start
+(``--at vddd=0``), the shifter still powers up off at every corner.
+
+On copies of the project with the schematic core, the supply bench at fast_hot (``signoff sim
+signoff/kadwakebuffer.toml supply --corner fast_hot``) read 5.874 nA of power-down current with
+the old shifter and 5.879 nA with the new one, and 64.67 uA and 64.72 uA of active current at
+typical. The wake bench at skewed_cold read 6.2524 us and 6.2527 us, with a wake error of
+5.7e-5 mV both times, and 6.2525 us at typical with the new shifter.
+
+The same runs in the project with the drawn core gave 4.25 nA of power-down current at fast_hot,
+and wake times of 6.2526 us at skewed_cold and 6.2525 us at typical, with every supply and wake
+row met.
+
+Core rows drawn on top of each other
+------------------------------------
+
+The first run of ``layout/core.tcl`` gave 1050 Cnt.j errors and several hundred ContBar errors
+(``signoff run signoff/core.toml --only drc``). The tie rings of the tail row crossed its own
+devices, because the row took its height from the tallest gate length in the row instead of the
+tallest finger width. With the width taken, the kit's deck found no error.
+
+MIM units placed over the rows
+------------------------------
+
+In the same first run two of the four MIM units landed on the device rows and Magic printed
+"There isn't a selected subcell; can't change ids". Their instance names xc1 and xc2 were taken
+already by two clamp devices, so the generator could not name them and left them where the box
+had been. The MIM instances are now named mim1 to mim4, and DRC and LVS of the core pass
+(``signoff run signoff/core.toml --only drc,lvs``: 40 devices and 9 ports match).
+
+Cascode fault hidden from the INL row
+-------------------------------------
+
+With the NMOS cascode gates on VBN, both folding nodes sit near 0.1 V, the sinks are in triode and
+the open-loop gain falls from 81.3 dB to 51.2 dB at typical. The INL, though, only rises from
+0.005 mV to between 0.086 and 0.099 mV at the five corners, far under the 0.6 mV row, because a
+follower with 51 dB of gain still has a nearly constant error across 0.5 to 1.7 V. The lost gain
+shows as offset instead, 2.6 to 5.5 mV at 1.1 V against 0.10 to 0.50 mV in the clean design
+(``signoff sim signoff/kadwakebuffer.toml inl`` on a patched copy and on the project). The
+fault stays aimed at the INL row and is listed as a miss, and a second entry for the same patch
+is aimed at a row of the project's own, the follower's systematic offset at 1.1 V, at most 1 mV
+in magnitude at every corner.
