@@ -1,7 +1,4 @@
 # kadwakebuffer core layout: OTA, its MIM and the bias generator
-#
-# Rows of kit-generated devices, each row in its own tie ring, with the row's nets on Metal3
-# tracks above it and every net carried on a Metal4 spine in the channel at the left.
 
 set output [lindex $argv end]
 if {![string match *.gds $output]} { set output build/layout/core.gds }
@@ -11,6 +8,8 @@ load core
 box values 0 0 0 0
 
 # geometry, um
+# Units stand 1.5 um apart and rings 1.5 um off the diffusion, so that the thick-oxide markers,
+# 0.27 um around each, keep the 0.86 um space of TGO.e.
 set pitch_extra 0.38
 set unit_gap 1.5
 set ring_offset 1.7
@@ -107,8 +106,8 @@ proc unit {kind name w l nf x y} {
 set rows {}
 set row_base 0.0
 
-# A row is a list of units {kind name w l nf drain source gate}, with the ring net last in each row.
-# Draws the units, the ring and the tracks, and the column stubs up to the tracks.
+# Each unit is {name w l nf drain source gate}. The row's nets run on Metal3 tracks above its
+# tie ring, and a net that leaves the row goes on to its Metal4 spine at the left.
 proc row {kind units ring_net tracks} {
     global row_base unit_gap ring_offset track_pitch track_width spine_x pitch_extra row_gap
     set tallest 0.0
