@@ -44,7 +44,9 @@ let loop_phase = 180 / pi * cph(loop_gain)
 meas ac gain_db find loop_db at=1
 meas ac crossover_hz when loop_db=0
 meas ac crossover_phase find loop_phase when loop_db=0
+* The continuous phase can start a turn away, which would read 4 degrees as 364, so the margin is folded into +-180.
 let pm_deg = 180 + crossover_phase
+let pm_deg = pm_deg - 360 * floor((pm_deg + 180) / 360)
 print gain_db crossover_hz pm_deg
 .endc
 .end

@@ -189,3 +189,16 @@ shows as offset instead, 2.6 to 5.5 mV at 1.1 V against 0.10 to 0.50 mV in the c
 fault stays aimed at the INL row and is listed as a miss, and a second entry for the same patch
 is aimed at a row of the project's own, the follower's systematic offset at 1.1 V, at most 1 mV
 in magnitude at every corner.
+
+Phase margin read a full turn off
+---------------------------------
+
+One run of the loop bench at fast_hot, made while the level shifter's netlist was being edited
+in the same checkout, printed a gate-open phase margin of 364.8 degrees and 322.8 degrees with
+15 pF, both of which passed their rows. The bench took the margin as 180 degrees plus the
+continuous phase at the crossover, and that phase had started a turn away, so a margin of about
+5 degrees read as 365. Three later runs on the finished netlists gave 76.8 and 90.6 degrees each
+time, and the odd run was not reproduced, so its circuit cause is not known. The loop and
+core_loop benches now fold the margin into plus or minus 180 degrees, which reads 364.79 as
+4.79 (an ngspice check of the expression), and the fast_hot figures stay at 89.68 and
+76.81 degrees (``signoff sim signoff/kadwakebuffer.toml loop --corner fast_hot``).
