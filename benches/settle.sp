@@ -25,9 +25,9 @@ cload vout 0 15p
 .options reltol=1e-5 method=gear
 .control
 save v(vout) v(vin)
-tran 2n 8u
+tran 2n 16u
 meas tran vout_start find v(vout) at=0.9u
-meas tran vout_end find v(vout) at=8u
+meas tran vout_end find v(vout) at=16u
 print vout_start vout_end
 wrdata settle.txt v(vout) v(vin)
 .endc

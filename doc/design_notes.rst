@@ -202,3 +202,15 @@ time, and the odd run was not reproduced, so its circuit cause is not known. The
 core_loop benches now fold the margin into plus or minus 180 degrees, which reads 364.79 as
 4.79 (an ngspice check of the expression), and the fast_hot figures stay at 89.68 and
 76.81 degrees (``signoff sim signoff/kadwakebuffer.toml loop --corner fast_hot``).
+
+Settle record too short for a failing step
+------------------------------------------
+
+With the tail built from one unit instead of four (the planted fault), the settle bench gave no
+figure at four of the five corners. The load settled near 6.8 us into an 8 us record, and the
+measurement refuses an end value with less than a fifth of the record after the last band
+crossing, so the run failed as a crash and the faults check did not count the fault as caught
+(``signoff run signoff/kadwakebuffer.toml --only faults``). The record now runs to 16 us, so a
+settling time of up to about 11 us is measured and judged as a number. The clean design reads
+1.9953 us at slow_hot as before, and the patched copy reads 5.8276 us at typical
+(``signoff sim signoff/kadwakebuffer.toml settle`` on each).
