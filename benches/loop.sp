@@ -43,5 +43,6 @@ meas ac crossover_phase find loop_phase when loop_db=0
 let pm_deg = 180 + crossover_phase
 let pm_deg = pm_deg - 360 * floor((pm_deg + 180) / 360)
 print gain_db crossover_hz pm_deg
+wrdata loop.txt loop_db loop_phase
 .endc
 .end

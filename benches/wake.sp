@@ -118,5 +118,22 @@ if (t_pd > 0) and (t_rdy > t_pd) and (abs(final_offset_mv) < 50)
 else
   echo error_mv = nan
 end
+
+* time in band before RDY
+* The band's last crossing in the whole record is where the load settles, so a negative figure
+* means that RDY rose before the load was within 0.24 mV of its final value.
+let band_error = abs(deviation - deviation_final)
+let t_band = -1
+meas tran t_band when band_error=0.24m cross=last
+if (t_band > 0) and (t_pd > 0) and (t_rdy > t_pd) and (abs(final_offset_mv) < 50)
+  let in_band_before_rdy_us = (t_rdy - t_band) * 1e6
+  print in_band_before_rdy_us
+else
+  echo in_band_before_rdy_us = nan
+end
+
+* waveforms for the datasheet
+set wr_singlescale
+wrdata wake.txt v(pd) v(bias_en) v(gate_en) v(rdy) v(xdut.outa) v(vout) band_error
 .endc
 .end

@@ -109,8 +109,8 @@ def read_inl(path):
     return vin, vout
 
 
-def inl(vin, vout):
-    """Largest absolute residual of vout against its least-squares straight line, in volts."""
+def inl_residual(vin, vout):
+    """Residual of vout against its least-squares straight line, in volts, at each point."""
     vin, vout = np.asarray(vin, dtype=float), np.asarray(vout, dtype=float)
     if vin.size < INL_MIN_POINTS:
         raise MeasureError(f"{vin.size} points, at least {INL_MIN_POINTS} needed")
@@ -118,8 +118,12 @@ def inl(vin, vout):
         raise MeasureError("vin does not sweep")
     centre = vin - vin.mean()
     slope = np.dot(centre, vout - vout.mean()) / np.dot(centre, centre)
-    residual = vout - vout.mean() - slope * centre
-    return float(np.max(np.abs(residual)))
+    return vout - vout.mean() - slope * centre
+
+
+def inl(vin, vout):
+    """Largest absolute residual of vout against its least-squares straight line, in volts."""
+    return float(np.max(np.abs(inl_residual(vin, vout))))
 
 
 def main(argv=None):

@@ -201,6 +201,19 @@ def test_inl_picks_the_worst_excursion(sign, mirror):
     assert measure.inl(vin, vout) == pytest.approx(12e-4, rel=1e-6)
 
 
+def test_residual_keeps_the_sign_and_place_of_each_excursion():
+    offsets = np.arange(-50, 51)
+    vin = 1.1 + 0.012 * offsets
+    vout = 0.999 * vin + 2e-3
+    for offset, value in PATTERN.items():
+        vout[offsets == offset] += 0.999 * value
+    residual = measure.inl_residual(vin, vout)
+    expected = np.zeros_like(vin)
+    for offset, value in PATTERN.items():
+        expected[offsets == offset] = 0.999 * value
+    assert np.allclose(residual, expected, rtol=0, atol=1e-12)
+
+
 def test_inl_cli_prints_millivolts(tmp_path):
     vin, vout = cubic_sweep(0.0, 1e-2, points=121)
     path = tmp_path / "inl.txt"

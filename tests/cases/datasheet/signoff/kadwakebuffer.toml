@@ -1,0 +1,18 @@
+include = ["signoff/limits.toml", "signoff/benches.toml"]
+
+[library]
+cells = ["core", "tgate", "lvlshift"]
+schematic = "circuits/{cell}.spice"
+
+[[cell]]
+name = "core"
+layout = "build/layout/core.gds"
+parasitics = "c"
+
+[[spec]]
+name = "systematic_offset"
+about = "Offset at 1.1 V with no mismatch"
+figure = "inl.offset_mid_mv"
+min = -1.0
+max = 1.0
+unit = "mV"
