@@ -617,8 +617,7 @@ class Datasheet:
         timing = {}
         for corner in self.corners:
             log = self.spec_dir / "wake" / corner / "run.log"
-            figures = {name: printed_figure(log, name) for name in
-                       WAKE_FIGURES}
+            figures = {name: printed_figure(log, name) for name in WAKE_FIGURES}
             figures["band_us"] = figures["ready_us"] - figures["in_band_before_rdy_us"]
             timing[corner] = figures
         return timing
@@ -640,10 +639,13 @@ class Datasheet:
             raise DatasheetError(f"{layout}: no such file (make layout-png)")
         transistors = self.bench_label("settle")
         bench_command = f"`{self.bench_command}`"
+        timing = self.wake_timing()
+        psrr = self.psrr()
+        sleep_steps = self.sleep_steps()
 
         # plots
-        self.settle_worst = settle_worst = self.table_row("settle").where.split()[0]
-        settle_corners = ["typical"] + ([settle_worst] if settle_worst != "typical" else [])
+        self.settle_worst = self.table_row("settle").where.split()[0]
+        settle_corners = ["typical"] + ([self.settle_worst] if self.settle_worst != "typical" else [])
         plot_settle(self.spec_dir, settle_corners, self.doc_dir / "datasheet_settle.png",
                     f"{self.command}, {transistors}")
 
@@ -654,19 +656,18 @@ class Datasheet:
         for where in ["typical cload=15p temp=-40", "typical gate=0 temp=-40", open_worst]:
             if where in margins and where not in [case[2] for case in loop_cases]:
                 loop_cases.append((run_folder(where), f"{place(where)}, {margins[where]:.1f} deg margin", where))
+        if not loop_cases:
+            raise DatasheetError("values.csv holds none of the phase margins that the loop plot shows")
         plot_loop(self.spec_dir, [case[:2] for case in loop_cases], self.doc_dir / "datasheet_loop.png",
                   f"{self.command}, {transistors}")
 
         plot_inl(self.spec_dir, self.corners, self.doc_dir / "datasheet_inl.png", f"{self.command}, {transistors}")
 
-        timing = self.wake_timing()
         plot_wake(self.spec_dir / "wake" / "typical" / "wake.txt", timing["typical"],
                   self.doc_dir / "datasheet_wake.png", f"{self.command}, typical, {transistors}")
 
-        psrr = self.psrr()
         plot_psrr(self.bench_dir, self.corners, self.doc_dir / "datasheet_psrr.png",
                   f"{self.bench_command}, {self.bench_label('psrr')}")
-        sleep_steps = self.sleep_steps()
 
         text = self.text(transistors, bench_command, timing, psrr, sleep_steps)
         (self.doc_dir / "datasheet.md").write_text("\n".join(text) + "\n")
