@@ -19,6 +19,7 @@ all: rtl size-check layout
 
 include mk/sequencer.mk
 include mk/layout_checks.mk
+include mk/model.mk
 
 # Python packages live in a venv of the checkout, so a fresh machine and an empty HOME need nothing else.
 $(READY): requirements.txt

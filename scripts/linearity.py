@@ -1,0 +1,188 @@
+#!/usr/bin/env python3
+"""Linearity record: the 1024-level sampling sequence on the model fitted at one corner."""
+
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+import measure
+from model_bench import ROOT, BenchError, localize, simulate
+
+LEVELS = 1024
+LOW, HIGH = 0.5, 1.7
+LEAD_LEVEL = 1.1
+WINDOW_S = 5e-6
+EDGE_S = 10e-9
+SEED = 1
+LEVEL_TOLERANCE_V = 1e-6
+CONFIG = "signoff/kadwakebuffer.toml"
+INL_LINE = "best fit"
+
+
+class RecordError(Exception):
+    pass
+
+
+# sequence
+
+def sequence(count=LEVELS, low=LOW, high=HIGH, seed=SEED):
+    """Evenly spaced levels in a shuffled order from a fixed seed."""
+    return np.random.default_rng(seed).permutation(np.linspace(low, high, count))
+
+
+def pwl_source(levels, window=WINDOW_S, edge=EDGE_S, lead=LEAD_LEVEL):
+    """PWL source text and the sample instants, one at the end of each window.
+
+    A lead-in window at the lead level comes first. Each level then starts with an edge and is
+    held to the start of the next edge, where it is sampled, so every sample instant is a
+    breakpoint of the source and the simulator lands on it.
+    """
+    points = [(0.0, lead)]
+    samples = []
+    for index, level in enumerate(levels):
+        start = (index + 1) * window
+        points.append((start, points[-1][1]))
+        points.append((start + edge, level))
+        samples.append(start + window)
+    points.append((samples[-1], levels[-1]))
+    pairs = [f"{moment:.9g} {value:.9g}" for moment, value in points]
+    lines = ["vlevels step 0 pwl("] + [f"+ {pair}" for pair in pairs] + ["+ )"]
+    return "\n".join(lines) + "\n", np.array(samples)
+
+
+# measurement
+
+def sample(time, signal, instants):
+    """Signal at the given instants, which must lie inside the record."""
+    time, signal, instants = (np.asarray(values, dtype=float) for values in (time, signal, instants))
+    if time.size < 2 or np.any(np.diff(time) < 0):
+        raise RecordError("the record's time does not increase")
+    if instants.min() < time[0] or instants.max() > time[-1] * (1 + 1e-9):
+        raise RecordError(f"the record ends at {time[-1]:.6g} s, before the last sample at {instants.max():.6g} s")
+    return np.interp(instants, time, signal)
+
+
+def check_levels(levels, sampled_vin, tolerance=LEVEL_TOLERANCE_V):
+    """The input sampled at each instant must be the level of its window."""
+    miss = np.max(np.abs(np.asarray(sampled_vin, dtype=float) - np.asarray(levels, dtype=float)))
+    if miss > tolerance:
+        raise RecordError(f"the sampled input is {miss * 1e3:.3g} mV from its level, so the instants are wrong")
+
+
+def step_errors(levels, samples, dc_vin, dc_vout):
+    """Sampled output less the model's own DC output at the same input level."""
+    dc_vin, dc_vout = np.asarray(dc_vin, dtype=float), np.asarray(dc_vout, dtype=float)
+    if dc_vin.size < 2 or np.any(np.diff(dc_vin) <= 0):
+        raise RecordError("the DC sweep does not rise")
+    levels = np.asarray(levels, dtype=float)
+    if levels.min() < dc_vin[0] or levels.max() > dc_vin[-1]:
+        raise RecordError("the levels run outside the DC sweep")
+    return np.asarray(samples, dtype=float) - np.interp(levels, dc_vin, dc_vout)
+
+
+def worst(errors):
+    """The error of largest magnitude, with its sign."""
+    errors = np.asarray(errors, dtype=float)
+    return float(errors[np.argmax(np.abs(errors))])
+
+
+# runs
+
+def fit_folder(corner):
+    """Run the model bench at the corner and return the folder that holds its fit."""
+    result = subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", corner], cwd=ROOT,
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    match = re.search(r"runs in (\S+)", output)
+    if not match:
+        raise RecordError(f"signoff sim gave no run folder (exit status {result.returncode})")
+    folder = ROOT / match.group(1) / "model" / corner
+    if not (folder / "fit.json").is_file():
+        last = output.strip().splitlines()[-3:]
+        raise RecordError(f"the model bench left no fit at {corner}: {' '.join(last)}")
+    return folder
+
+
+def run(corner, work):
+    fit_path = fit_folder(corner) / "fit.json"
+    fit = json.loads(fit_path.read_text())
+    if fit.get("corner") != corner:
+        raise RecordError(f"{fit_path} was fitted at {fit.get('corner')}, not {corner}")
+    model = (Path(fit["card"]), Path(fit["osdi"]))
+
+    # The sequence runs under the start-up file that the model bench ran under, which loads the kit's models.
+    if not fit.get("spice_init"):
+        raise RecordError(f"{fit_path} names no start-up folder for ngspice")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=fit["spice_init"], PDK="ihp-sg13g2")
+
+    # the model's own DC curve at this corner, from the same bench
+    dc_vin, dc_vout = measure.read_inl(fit_path.parent / "model" / "inl.txt")
+
+    levels = sequence()
+    source, instants = pwl_source(levels)
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "levels.spice").write_text(source)
+    deck = localize((ROOT / "benches" / "linearity.sp").read_text(), fit["header"], fit["netlist"], model)
+    started = clock.monotonic()
+    (path,) = simulate(work, "linearity", deck, ["linearity.txt"], environment)
+    sequence_seconds = clock.monotonic() - started
+
+    time, vout, vin = measure.read_settle(path)
+    check_levels(levels, sample(time, vin, instants))
+    samples = sample(time, vout, instants)
+    errors = step_errors(levels, samples, dc_vin, dc_vout)
+    return {
+        "sampled_inl_mv": measure.inl(levels, samples) * 1e3,
+        "worst_step_error_mv": worst(errors) * 1e3,
+        "model_dc_inl_mv": measure.inl(dc_vin, dc_vout) * 1e3,
+        "sequence_seconds": round(sequence_seconds, 1),
+        "fit": str(fit_path.relative_to(ROOT)),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the sampling sequence on the model fitted at one corner.")
+    parser.add_argument("corner")
+    parser.add_argument("--out", help="record file (default build/linearity/CORNER.json)")
+    args = parser.parse_args(argv)
+    out = Path(args.out) if args.out else ROOT / "build" / "linearity" / f"{args.corner}.json"
+
+    record = {
+        "corner": args.corner,
+        "command": " ".join(["scripts/linearity.py", *(argv if argv is not None else sys.argv[1:])]),
+        "levels": LEVELS,
+        "seed": SEED,
+        "window_us": WINDOW_S * 1e6,
+        "inl_line": INL_LINE,
+        "step_error": "sampled output against the model's own DC output at the same level",
+        "sampled_inl_mv": None,
+        "worst_step_error_mv": None,
+        "error": None,
+    }
+    started = clock.monotonic()
+    status = 0
+    try:
+        record.update(run(args.corner, out.parent / args.corner))
+    except (RecordError, BenchError, measure.MeasureError, OSError, KeyError, ValueError) as error:
+        record["error"] = str(error)
+        print(f"linearity {args.corner}: {error}", file=sys.stderr)
+        status = 1
+    record["wall_seconds"] = round(clock.monotonic() - started, 1)
+
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(record, indent=2) + "\n")
+    if status == 0:
+        print(f"linearity {args.corner}: sampled INL {record['sampled_inl_mv']:.4g} mV ({INL_LINE}), "
+              f"worst step error {record['worst_step_error_mv']:.4g} mV, {record['wall_seconds']} s, {out}")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
