@@ -32,12 +32,12 @@ module kadwakebuffer_core(vdda, vss, ibias, vinp, vinn, outa, en, en_b, opened);
     parameter real gclamp = 1e-3 from (0:inf);
     parameter real vsoft = 20e-3 from (0:inf);
 
-    // enables, power-down clamp and reference load
+    // enables, power-down clamp and reference input
     parameter real ven = 0.5 from (0:inf);
     parameter real gdown = 100e-6 from [0:inf);
     parameter real gbias = 6e-6 from [0:inf);
 
-    real level, error, vd, enable, down, target, high, low;
+    real level, error, vd, enable, down, target, rout, high, low;
 
     analog function real softplus;
         input x;
@@ -63,17 +63,20 @@ module kadwakebuffer_core(vdda, vss, ibias, vinp, vinn, outa, en, en_b, opened);
         I(drive, vss) <+ gm / (`M_TWO_PI * fp2) * ddt(V(drive, vss));
 
         // dominant pole
+        rout = a0 / gm;
         I(vss, outa) <+ gm * V(drive, vss);
-        I(outa, vss) <+ V(outa, vss) * gm / a0;
+        I(outa, vss) <+ V(outa, vss) / rout;
         I(outa, vss) <+ c * ddt(V(outa, vss));
 
-        // output limits
+        // Output limits belong to the awake output stage, so asleep they let the clamp take OUTA to VSS.
         high = softplus((V(outa, vss) - vhi) / vsoft);
         low = softplus((vlo - V(outa, vss)) / vsoft);
-        I(outa, vss) <+ gclamp * vsoft * (high - low);
+        I(outa, vss) <+ enable * gclamp * vsoft * (high - low);
 
-        // power-down clamp and reference
+        // power-down clamp
         I(outa, vss) <+ gdown * down * V(outa, vss);
+
+        // The bench's reference current needs a path, so IBIAS sees about the bias diode's conductance at 5 uA.
         I(ibias, vss) <+ gbias * V(ibias, vss);
     end
 endmodule

@@ -93,6 +93,10 @@ def worst(errors):
     return float(errors[np.argmax(np.abs(errors))])
 
 
+def rounded(value):
+    return float(f"{value:.6g}")
+
+
 # runs
 
 def fit_folder(corner):
@@ -139,11 +143,11 @@ def run(corner, work):
     samples = sample(time, vout, instants)
     errors = step_errors(levels, samples, dc_vin, dc_vout)
     return {
-        "sampled_inl_mv": measure.inl(levels, samples) * 1e3,
-        "worst_step_error_mv": worst(errors) * 1e3,
-        "model_dc_inl_mv": measure.inl(dc_vin, dc_vout) * 1e3,
+        "sampled_inl_mv": rounded(measure.inl(levels, samples) * 1e3),
+        "worst_step_error_mv": rounded(worst(errors) * 1e3),
+        "model_dc_inl_mv": rounded(measure.inl(dc_vin, dc_vout) * 1e3),
         "sequence_seconds": round(sequence_seconds, 1),
-        "fit": str(fit_path.relative_to(ROOT)),
+        "model_parameters": {name: rounded(value) for name, value in fit["parameters"].items()},
     }
 
 
