@@ -106,7 +106,8 @@ def fit_folder(corner):
     output = result.stdout + result.stderr
     match = re.search(r"runs in (\S+)", output)
     if not match:
-        raise RecordError(f"signoff sim gave no run folder (exit status {result.returncode})")
+        last = output.strip().splitlines()[-1:] or ["no output"]
+        raise RecordError(f"signoff sim gave no run folder (exit status {result.returncode}): {last[0]}")
     folder = ROOT / match.group(1) / "model" / corner
     if not (folder / "fit.json").is_file():
         last = output.strip().splitlines()[-3:]
@@ -147,6 +148,7 @@ def run(corner, work):
         "worst_step_error_mv": rounded(worst(errors) * 1e3),
         "model_dc_inl_mv": rounded(measure.inl(dc_vin, dc_vout) * 1e3),
         "sequence_seconds": round(sequence_seconds, 1),
+        "model_settle_error_pct": rounded(fit["figures"]["settle_error_pct"]),
         "model_parameters": {name: rounded(value) for name, value in fit["parameters"].items()},
     }
 

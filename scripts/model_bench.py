@@ -131,8 +131,8 @@ def run_loop(folder, header, netlist, model=None):
     return model_fit.fit_loop(frequency, gain_closed, gain_open, GATE_LOAD_F)
 
 
-def run_settle(folder, header, netlist, model=None):
-    (path,) = simulate(folder, "settle", localize(bench("model_step"), header, netlist, model), ["settle.txt"])
+def run_step(folder, header, netlist, model=None):
+    (path,) = simulate(folder, "step", localize(bench("model_step"), header, netlist, model), ["settle.txt"])
     time, vout, vin = measure.read_settle(path)
     step = model_fit.fit_step(time, vout, vin)
     step["settle"] = measure.settling_time(time, vout, vin)
@@ -175,7 +175,7 @@ def fit_and_compare(work, header, netlist, osdi):
     vin, vout = run_inl(transistor, header, netlist)
     swing = run_swing(transistor, header, netlist)
     loop = run_loop(transistor, header, netlist)
-    step = run_settle(transistor, header, netlist)
+    step = run_step(transistor, header, netlist)
 
     # fit
     static = model_fit.fit_static(vin, vout, loop["a0"])
@@ -195,7 +195,7 @@ def fit_and_compare(work, header, netlist, osdi):
     # model
     folder = work / "model"
     model_loop = run_loop(folder, header, netlist, (card, osdi))
-    model_step = run_settle(folder, header, netlist, (card, osdi))
+    model_step = run_step(folder, header, netlist, (card, osdi))
     model_vin, model_vout = run_inl(folder, header, netlist, (card, osdi))
 
     error_levels = model_fit.static_error(static, vout)
