@@ -15,7 +15,7 @@ export PDK := ihp-sg13g2
 
 .PHONY: all size size-check sim wake layout crossings test signoff clean
 
-all: rtl size-check layout
+all: rtl size-check layout model
 
 include mk/sequencer.mk
 include mk/layout_checks.mk
