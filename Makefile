@@ -2,7 +2,7 @@
 
 CORNER ?= typical
 CONFIG := signoff/kadwakebuffer.toml
-BENCHES := settle inl loop offset supply noise wake lvlshift
+BENCHES := settle inl loop offset supply noise wake lvlshift psrr model
 
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
@@ -38,7 +38,7 @@ size-check: $(READY)
 	$(PYTHON) scripts/ekv_fit.py --out $(CHECK)/ekv_fit.json
 	$(PYTHON) scripts/size.py --fit $(CHECK)/ekv_fit.json --out $(CHECK)
 
-sim: $(READY) rtl
+sim: $(READY) rtl layout model
 	@for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
@@ -53,7 +53,7 @@ $(CORE_GDS): layout/core.tcl
 	! grep -q 'Error parsing' $(dir $@)magic.log
 	test -s $@
 
-wake: $(READY) rtl
+wake: $(READY) rtl layout
 	signoff sim $(CONFIG) wake --corner $(CORNER)
 
 # once-only runs at the crossings of the specification's ranges, outside CI
