@@ -4,7 +4,7 @@
 
 kadwakebuffer is a power-gated input buffer for the SAR converter of a 3.3 V microcontroller on IHP SG13G2. A PMOS-input folded-cascode OTA runs as a unity-gain follower and drives the 15 pF sampling array through a transmission gate. Between conversions every branch is off, the reference included. A small sequencer on the 1.2 V logic supply wakes the buffer: it enables the bias, closes the gate after WAIT_BIAS clock cycles and raises RDY after another WAIT_GATE cycles.
 
-Unless a figure says otherwise, the figures come from `signoff run signoff/kadwakebuffer.toml --only spec` (signoff 1.6c, verdict PARTIAL). Each figure names its netlist, which for the transistor benches is "core extracted, gate and shifters schematic". An extracted cell carries the capacitance of its layout, and the schematics carry estimated wire loads.
+Unless a figure says otherwise, the figures come from `signoff run signoff/kadwakebuffer.toml` (signoff 1.6c, verdict OPEN). Each figure names its netlist, which for the transistor benches is "core extracted, gate and shifters schematic". An extracted cell carries the capacitance of its layout, and the schematics carry estimated wire loads.
 
 ## Pins
 
@@ -68,19 +68,20 @@ Each row is the specification's unless it says otherwise. The typical value is t
 | Supply current in power-down, bench reference off | at most 100 nA |  | 4.25 nA | fast_hot | core extracted, gate and shifters schematic | met |
 | Open-loop gain | at least 80 dB | 81.3 dB | 80.7 dB | slow | core extracted, gate and shifters schematic | met (stretch) |
 | Output noise from 1 Hz to 1 MHz, a .noise estimate | at most 40 uV | 32.2 uV | 32.2 uV | typical | core extracted, gate and shifters schematic | met (stretch) |
-| Settling time of the Verilog-A model against the transistors | at most 10 % |  |  |  | no bench yet | not run, open: the Verilog-A model is not built yet, so there is no model bench |
+| Settling time of the Verilog-A model against the transistors | at most 10 % | 0.926 % | 0.988 % | skewed_cold | model | met |
 | Self-checking sequencer bench, failed checks | at most 0 | 0 | 0 | typical | logic | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 | 0 | typical | logic | met |
-| Worst setup slack of the routed sequencer at the slow and fast Liberty corners, 5% derate | at least 0 ns |  |  |  | no bench yet | not run, open: the sequencer has not been through the stock OpenROAD flow yet |
-| Worst hold slack of the routed sequencer at the slow and fast Liberty corners, 5% derate | at least 0 ns |  |  |  | no bench yet | not run, open: the sequencer has not been through the stock OpenROAD flow yet |
-| Violations left by the router | at most 0 |  |  |  | no bench yet | not run, open: the sequencer has not been through the stock OpenROAD flow yet |
+| Worst setup slack of the routed sequencer at the slow and fast Liberty corners, 5% derate | at least 0 ns | 8.61 ns | 8.61 ns | typical | logic | met |
+| Worst hold slack of the routed sequencer at the slow and fast Liberty corners, 5% derate | at least 0 ns | 0.124 ns | 0.124 ns | typical | logic | met |
+| Violations left by the router | at most 0 | 0 | 0 | typical | logic | met |
 | Offset of the follower at 1.1 V with no mismatch (our own row) | -1 to 1 mV | 0.180 mV | 0.504 mV | fast_hot | core extracted, gate and shifters schematic | met |
+| Slew current of the Verilog-A model fitted to the transistors (our own row) (our own row) | 15 to 25 uA | 20.4 uA | 20.8 uA | fast_hot | model | met |
 
 ## Settling
 
 ![settling](datasheet_settle.png)
 
-The 0.5 to 1.7 V step into 15 pF through the gate, at typical and at the worst corner (slow_hot) (`signoff run signoff/kadwakebuffer.toml --only spec`, core extracted, gate and shifters schematic).
+The 0.5 to 1.7 V step into 15 pF through the gate, at typical and at the worst corner (slow_hot) (`signoff run signoff/kadwakebuffer.toml`, core extracted, gate and shifters schematic).
 
 ## Loop gain
 
@@ -88,15 +89,20 @@ The feedback is taken at OUTA, ahead of the gate, and the 2 pF MIM on OUTA keeps
 
 ![loop gain and phase](datasheet_loop.png)
 
-Loop gain and phase with the gate closed into 15 pF and with the gate open (`signoff run signoff/kadwakebuffer.toml --only spec`, core extracted, gate and shifters schematic).
+Loop gain and phase with the gate closed into 15 pF and with the gate open (`signoff run signoff/kadwakebuffer.toml`, core extracted, gate and shifters schematic).
 
 ## Linearity
 
 ![INL](datasheet_inl.png)
 
-VOUT against its best-fit line over the DC sweep, at every corner (`signoff run signoff/kadwakebuffer.toml --only spec`, core extracted, gate and shifters schematic).
+VOUT against its best-fit line over the DC sweep, at every corner (`signoff run signoff/kadwakebuffer.toml`, core extracted, gate and shifters schematic).
 
-The long linearity record on the model (1024 sampled levels, `make linearity`) was not run, so it has no figures here.
+The long linearity record runs 1024 levels from 0.5 to 1.7 V on the Verilog-A model in a shuffled order, each sampled at the end of a 5 us track window.
+
+| Corner | Levels | Seed | Sampled INL | Worst step error | Run time | Command | Netlist |
+|---|---|---|---|---|---|---|---|
+| typical | 1024 | 1 | 0.00516 mV | 5.18e-06 mV | 126 s | `scripts/linearity.py typical` | model |
+| slow_hot | 1024 | 1 | 0.00844 mV | 1.03e-05 mV | 141 s | `scripts/linearity.py slow_hot` | model |
 
 ## Wake-up
 
@@ -122,7 +128,7 @@ The time that the load spends within 0.24 mV of its final value before RDY is th
 
 ![wake-up](datasheet_wake.png)
 
-Wake-up at typical, with the load's distance from its final value (`signoff run signoff/kadwakebuffer.toml --only spec`, core extracted, gate and shifters schematic).
+Wake-up at typical, with the load's distance from its final value (`signoff run signoff/kadwakebuffer.toml`, core extracted, gate and shifters schematic).
 
 ## Supply rejection
 
