@@ -285,7 +285,12 @@ def read_linearity(folder, corners):
             raise DatasheetError(f"{path}: no {', '.join(missing)}")
         if record["corner"] != corner:
             raise DatasheetError(f"{path}: the record is for {record['corner']}")
-        for key in ("levels", "seed", "sampled_inl_mv", "worst_step_error_mv", "wall_seconds"):
+        # A failed run has no figures, and its error is shown in their place.
+        failed = record.get("error")
+        if failed is not None and not isinstance(failed, str):
+            raise DatasheetError(f"{path}: error is not text")
+        keys = ("levels", "seed", "wall_seconds") if failed else LINEARITY_KEYS[2:]
+        for key in keys:
             if not isinstance(record[key], (int, float)) or isinstance(record[key], bool):
                 raise DatasheetError(f"{path}: {key} is not a number")
         records[corner] = record
@@ -861,6 +866,10 @@ class Datasheet:
         for corner, record in self.linearity.items():
             if record is None:
                 lines.append(f"| {corner} | not run | | | | | | |")
+                continue
+            if record.get("error"):
+                lines.append(f"| {corner} | {record['levels']} | {record['seed']} | failed: {record['error']} | | "
+                             f"{record['wall_seconds']:.0f} s | `{record['command']}` | model |")
                 continue
             lines.append(f"| {corner} | {record['levels']} | {record['seed']} | "
                          f"{number(record['sampled_inl_mv'])} mV | {number(record['worst_step_error_mv'])} mV | "

@@ -210,7 +210,17 @@ def test_linearity_record_present(project):
     assert "| slow_hot | not run |" in text
 
 
-@pytest.mark.parametrize("changes", [{"sampled_inl_mv": "small"}, {"corner": "slow"}])
+def test_failed_linearity_record_is_shown_as_failed(project):
+    write_record(project / "linearity", "slow_hot", sampled_inl_mv=None, worst_step_error_mv=None,
+                 error="ngspice stopped")
+    result = generate(project)
+    assert result.returncode == 0, result.stderr
+    text = (project / "doc" / "datasheet.md").read_text()
+    assert "| slow_hot | 1024 | 7 | failed: ngspice stopped | | 95 s |" in text
+
+
+@pytest.mark.parametrize("changes", [{"sampled_inl_mv": "small"}, {"corner": "slow"},
+                                     {"sampled_inl_mv": None}, {"error": 3}])
 def test_garbled_linearity_record_fails(project, changes):
     write_record(project / "linearity", "typical", **changes)
     result = generate(project)
