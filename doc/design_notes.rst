@@ -222,10 +222,12 @@ In a scratch copy with the tail built from one unit instead of four (netlist and
 the model bench at typical stopped with "only 1.18 us of record after settling", because it fitted
 the step from the settle bench's own deck, whose 8 us record ends too soon for a core that slews
 at 5 uA. A bench that stops prints no slew current, so the one figure that should show the fault
-was lost. The bench now runs its own step deck (``benches/model_step.sp``), the settle deck with a
-12 us record. On the same scratch copy it printed ``islew_ua`` of 5.19 against 20.44 on the clean
-core, settling of 5.83 us on the transistors and 5.87 us on the model (0.80 %), from
-``signoff sim signoff/kadwakebuffer.toml model --corner typical``.
+was lost. The bench first got a step deck of its own, the settle deck with a 12 us record. On the
+same scratch copy it printed ``islew_ua`` of 5.19 against 20.44 on the clean core, settling of
+5.83 us on the transistors and 5.87 us on the model (0.80 %), from
+``signoff sim signoff/kadwakebuffer.toml model --corner typical``. Once the settle deck itself
+ran to 16 us (see "Settle record too short for a failing step"), the second deck only repeated it,
+so it was removed and the model bench runs the settle deck again.
 
 Model INL short of the transistors' at slow_hot
 -----------------------------------------------

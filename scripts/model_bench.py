@@ -132,7 +132,7 @@ def run_loop(folder, header, netlist, model=None):
 
 
 def run_step(folder, header, netlist, model=None):
-    (path,) = simulate(folder, "step", localize(bench("model_step"), header, netlist, model), ["settle.txt"])
+    (path,) = simulate(folder, "step", localize(bench("settle"), header, netlist, model), ["settle.txt"])
     time, vout, vin = measure.read_settle(path)
     step = model_fit.fit_step(time, vout, vin)
     step["settle"] = measure.settling_time(time, vout, vin)

@@ -45,7 +45,7 @@ def device_lines(path, subckt):
     return lines
 
 
-@pytest.mark.parametrize("name", ["model_step", "inl", "model_loop"])
+@pytest.mark.parametrize("name", ["settle", "inl", "model_loop"])
 def test_model_deck_runs_the_wrapper_on_the_compiled_model(name):
     lines = deck_lines(name, (CARD, OSDI))
     assert f"pre_osdi {OSDI}" in lines
@@ -55,7 +55,7 @@ def test_model_deck_runs_the_wrapper_on_the_compiled_model(name):
     assert len(duts) == 1 and duts[0][-1] in ("kadwakebuffer_model", "kadwakebuffer_model_open")
 
 
-@pytest.mark.parametrize("name", ["model_step", "inl", "model_loop", "model_swing"])
+@pytest.mark.parametrize("name", ["settle", "inl", "model_loop", "model_swing"])
 def test_transistor_deck_runs_the_product_top_level(name):
     lines = deck_lines(name)
     assert str(model_bench.TOP) in includes(lines) and str(model_bench.WRAPPER) not in includes(lines)
