@@ -44,13 +44,14 @@ sim: $(READY) rtl layout model
 	done
 
 # Magic exits 0 even when the script stops on an error, so its log is searched.
-layout: $(CORE_GDS)
+layout: $(LAYOUT_GDS)
 
-$(CORE_GDS): layout/core.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p $(dir $@)
+	rm -f $@
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-		$(CURDIR)/layout/core.tcl $(CURDIR)/$@ > magic.log 2>&1 < /dev/null
-	! grep -q 'Error parsing' $(dir $@)magic.log
+		$(CURDIR)/$< $(CURDIR)/$@ > $*.log 2>&1 < /dev/null
+	! grep -q 'Error parsing' $(dir $@)$*.log
 	test -s $@
 
 wake: $(READY) rtl layout

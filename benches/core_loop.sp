@@ -2,30 +2,39 @@ kadwakebuffer core loop gain with the gate open, broken at the inverting input
 .include ../circuits/tgate.spice
 .include ../circuits/lvlshift.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param fast=0
 
 * supplies and reference
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vlogic vlogic 0 {vddd}
-iref vdda ibias 5u
+* The 5 uA comes through a PMOS mirror, so IBIAS has a real compliance when the bias diode is off.
+iref ref_gate 0 5u
+xref_diode ref_gate ref_gate vdda vdda sg13_hv_pmos w=4u l=4u ng=1
+xref_out ibias ref_gate vdda vdda sg13_hv_pmos w=4u l=4u ng=1
 
 * enables from kit buffers
 vbias_en bias_source 0 {vddd}
 rbias_en bias_source bias_in 1k
 xbuf_bias bias_en bias_in vlogic 0 sg13g2_buf_1
-xls_bias vdda vddd 0 bias_en en en_b lvlshift
+xls_bias vdda vddd 0 bias_en en en_b vdda 0 lvlshift
 vgate_en gate_source 0 0
 rgate_en gate_source gate_in 1k
 xbuf_gate gate_en gate_in vlogic 0 sg13g2_buf_1
-xls_gate vdda vddd 0 gate_en gate gate_b lvlshift
+xls_gate vdda vddd 0 gate_en gate gate_b vdda 0 lvlshift
+vfast_en fast_source 0 {fast * vddd}
+rfast_en fast_source fast_in 1k
+xbuf_fast fast_en fast_in vlogic 0 sg13g2_buf_1
+xls_fast vdda vddd 0 fast_en fast fast_b awake awake_b lvlshift
 
 vsource source 0 1.1
 rsource source vin 50
 
 * core and the open gate
 * No top-level route capacitance is added on OUTA, so the core sees its own 2 pF alone and the highest crossover.
-xdut vdda 0 ibias vin vinn outa en en_b opened core
+xdut vdda 0 ibias vin vinn outa en_b fast fast_b opened awake awake_b core
 xgate vdda 0 outa vout gate opened tgate
+
 carray vout 0 15p
 
 * The inductor closes the loop at DC and opens it for AC, so the injection sees the loop gain.

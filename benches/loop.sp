@@ -1,14 +1,17 @@
 kadwakebuffer loop gain, broken at the inverting input
 .include ../circuits/kadwakebuffer.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param cload=15p gate=1
+.param cload=15p gate=1 fast=0
 
 * supplies and reference
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vlogic vlogic 0 {vddd}
 vref_supply vref_supply 0 {vdd}
-iref vref_supply ibias 5u
+* The 5 uA comes through a PMOS mirror, so IBIAS has a real compliance when the bias diode is off.
+iref ref_gate 0 5u
+xref_diode ref_gate ref_gate vref_supply vref_supply sg13_hv_pmos w=4u l=4u ng=1
+xref_out ibias ref_gate vref_supply vref_supply sg13_hv_pmos w=4u l=4u ng=1
 
 * enables from kit buffers
 vbias_en bias_source 0 {vddd}
@@ -17,12 +20,16 @@ xbuf_bias bias_en bias_in vlogic 0 sg13g2_buf_1
 vgate_en gate_source 0 {gate * vddd}
 rgate_en gate_source gate_in 1k
 xbuf_gate gate_en gate_in vlogic 0 sg13g2_buf_1
+vfast_en fast_source 0 {fast * vddd}
+rfast_en fast_source fast_in 1k
+xbuf_fast fast_en fast_in vlogic 0 sg13g2_buf_1
 
 vsource source 0 1.1
 rsource source vin 50
 
 * The inductor closes the loop at DC and opens it for AC, so the injection sees the loop gain.
-xdut vdda vddd 0 ibias vin vinn outa vout bias_en gate_en kadwakebuffer_open
+xdut vdda vddd 0 ibias vin vinn outa vout bias_en gate_en fast_en kadwakebuffer_open
+
 lbreak outa vinn 1e9
 cinject inject vinn 1
 vinject inject 0 dc 0 ac 1

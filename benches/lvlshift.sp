@@ -1,4 +1,4 @@
-kadwakebuffer level shifter, both edges, VDDD absent and VDDD lost while on
+kadwakebuffer level shifter, both edges, VDDD absent, VDDD lost while on and VDDD browning out
 .include ../circuits/lvlshift.spice
 .include ../circuits/tgate.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -19,7 +19,7 @@ rstimulus stimulus a 1k
 xdriver in a vdriver 0 sg13g2_buf_1
 cin in 0 10f
 
-xshift vdda vddd 0 in out out_b lvlshift
+xshift vdda vddd 0 in out out_b vdda 0 lvlshift
 
 * next stages
 cout out 0 100f
@@ -34,9 +34,31 @@ xclamp1 0 out_b 0 0 sg13_hv_nmos w=2u l=0.6u ng=1
 xclamp2 0 out_b 0 0 sg13_hv_nmos w=2u l=0.6u ng=1
 xclamp3 0 out_b 0 0 sg13_hv_nmos w=2u l=0.6u ng=1
 
+* brown-out copy
+* A second shifter on supplies of its own is switched on, and then its VDDD falls slowly to
+* 0.7 V and on down to 0 V in steps of 50 mV, each held 6 us, with the driver's output high
+* and following it, as a logic domain that browns out while the buffer is awake.
+vdda_brown vdda_brown 0 pwl(0 0 1u {vdd})
+vddd_brown vddd_brown 0 pwl(0 {vddd} 5u {vddd} 10u 0.7 16u 0.7 16.1u 0.65 22u 0.65 22.1u 0.6 28u 0.6 28.1u 0.55
++ 34u 0.55 34.1u 0.5 40u 0.5 40.1u 0.45 46u 0.45 46.1u 0.4 52u 0.4 52.1u 0.35 58u 0.35 58.1u 0.3 64u 0.3 64.1u 0.25
++ 70u 0.25 70.1u 0.2 76u 0.2 76.1u 0.15 82u 0.15 82.1u 0.1 88u 0.1 88.1u 0.05 94u 0.05 94.1u 0 100u 0)
+vstimulus_brown stimulus_brown 0 pwl(0 0 3u 0 3.001u {vddd})
+rstimulus_brown stimulus_brown a_brown 1k
+xdriver_brown in_brown a_brown vddd_brown 0 sg13g2_buf_1
+cin_brown in_brown 0 10f
+xshift_brown vdda_brown vddd_brown 0 in_brown out_brown out_b_brown vdda_brown 0 lvlshift
+cout_brown out_brown 0 100f
+xgate_brown vload 0 outa vout_brown out_brown opened_brown tgate
+cvout_brown vout_brown 0 15p
+copened_brown opened_brown 0 20f
+cout_b_brown out_b_brown 0 100f
+xclamp_brown1 0 out_b_brown 0 0 sg13_hv_nmos w=2u l=0.6u ng=1
+xclamp_brown2 0 out_b_brown 0 0 sg13_hv_nmos w=2u l=0.6u ng=1
+xclamp_brown3 0 out_b_brown 0 0 sg13_hv_nmos w=2u l=0.6u ng=1
+
 .control
 set num_threads=1
-save v(in) v(out) v(out_b) v(vdda) v(vddd) i(vdda) i(vddd) v(xshift.lost)
+save v(in) v(out) v(out_b) v(vdda) v(vddd) i(vdda) i(vddd) v(xshift.lost) v(out_brown) v(vddd_brown) i(vdda_brown)
 
 * Steps are held to 10 ns, which keeps the delays within a few ps of 1 ns steps and the run after the loss short.
 tran 1n 120u 0 10n
@@ -129,6 +151,41 @@ else
   let idda_absent_na = -1e9*idda_absent
   let iddd_absent_na = -1e9*iddd_absent
   print idda_absent_na iddd_absent_na
+end
+
+* brown-out
+* The draw is taken over the last 2 us of each held level. It counts only where out is off at
+* every level, because an output still high keeps the whole buffer awake. With VDDD absent
+* there is nothing to brown out, so the section is left out.
+if vddd_level > 0.5
+  meas tran out_brown_on find v(out_brown) at=4.9u
+  meas tran idda_brown_on avg i(vdda_brown) from=4u to=4.9u
+  meas tran q_brown integ i(vdda_brown) from=4.9u to=16u
+  meas tran peak_brown min i(vdda_brown) from=4.9u to=16u
+  let brownout_charge_pc = -1e12*(q_brown - idda_brown_on*(16u - 4.9u))
+  let brownout_peak_ua = -1e6*peak_brown
+  print brownout_charge_pc brownout_peak_ua
+  let worst_draw = 0
+  let awake_levels = 0
+  let hold_end = 16u
+  while hold_end < 100.1u
+    meas tran draw_level avg i(vdda_brown) from={hold_end - 2u} to=hold_end
+    meas tran out_level find v(out_brown) at=hold_end
+    if -draw_level > worst_draw
+      let worst_draw = -draw_level
+    end
+    if out_level > 0.1*vdda_level
+      let awake_levels = awake_levels + 1
+    end
+    let hold_end = hold_end + 6u
+  end
+  print awake_levels
+  if (out_brown_on > 0.9*vdda_level) and (awake_levels = 0)
+    let brownout_idda_na = 1e9*worst_draw
+    print brownout_idda_na
+  else
+    echo brownout_idda_na = nan
+  end
 end
 .endc
 .end

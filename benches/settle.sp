@@ -1,25 +1,33 @@
 kadwakebuffer settling of a 0.5 to 1.7 V step into 15 pF through the gate
 .include ../circuits/kadwakebuffer.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param fast=0
 
 * supplies and reference
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vlogic vlogic 0 {vddd}
 vref_supply vref_supply 0 {vdd}
-iref vref_supply ibias 5u
+* The 5 uA comes through a PMOS mirror, so IBIAS has a real compliance when the bias diode is off.
+iref ref_gate 0 5u
+xref_diode ref_gate ref_gate vref_supply vref_supply sg13_hv_pmos w=4u l=4u ng=1
+xref_out ibias ref_gate vref_supply vref_supply sg13_hv_pmos w=4u l=4u ng=1
 
 * enables from kit buffers
 ven en_source 0 {vddd}
 ren en_source en_in 1k
 xbuf_bias bias_en en_in vlogic 0 sg13g2_buf_1
 xbuf_gate gate_en en_in vlogic 0 sg13g2_buf_1
+vfast_en fast_source 0 {fast * vddd}
+rfast_en fast_source fast_in 1k
+xbuf_fast fast_en fast_in vlogic 0 sg13g2_buf_1
 
 * input step with a real edge and source impedance
 vstep step 0 pwl(0 0.5 1u 0.5 1.01u 1.7)
 rsource step vin 50
 
-xdut vdda vddd 0 ibias vin vout bias_en gate_en kadwakebuffer
+xdut vdda vddd 0 ibias vin vout bias_en gate_en fast_en kadwakebuffer
+
 cload vout 0 15p
 
 .options reltol=1e-5 method=gear

@@ -1,6 +1,7 @@
 kadwakebuffer supply current asleep and awake, and the step that sleep entry leaves on the load
 .include ../circuits/kadwakebuffer.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param fast=0 level=1.7
 
 * supplies, the IP's own apart from the bench's
 vdda vdda 0 {vdd}
@@ -9,7 +10,10 @@ vlogic vlogic 0 {vddd}
 vref_supply vref_supply 0 {vdd}
 
 * The bench reference is off while asleep and comes on with the bias.
-iref vref_supply ibias pulse(0 5u 10u 100n 100n 22u 100u)
+* The 5 uA comes through a PMOS mirror, so IBIAS has a real compliance when the bias diode is off.
+iref ref_gate 0 pulse(0 5u 10u 100n 100n 22u 100u)
+xref_diode ref_gate ref_gate vref_supply vref_supply sg13_hv_pmos w=4u l=4u ng=1
+xref_out ibias ref_gate vref_supply vref_supply sg13_hv_pmos w=4u l=4u ng=1
 
 * enables from kit buffers, both dropped on one edge at 32 us as the sequencer does
 vbias_en bias_source 0 pwl(0 0 10u 0 10.005u {vddd} 32u {vddd} 32.005u 0)
@@ -18,14 +22,23 @@ xbuf_bias bias_en bias_in vlogic 0 sg13g2_buf_1
 vgate_en gate_source 0 pwl(0 0 13u 0 13.005u {vddd} 32u {vddd} 32.005u 0)
 rgate_en gate_source gate_in 1k
 xbuf_gate gate_en gate_in vlogic 0 sg13g2_buf_1
+* mode, held through power-down
+vfast_en fast_source 0 {fast * vddd}
+rfast_en fast_source fast_in 1k
+xbuf_fast fast_en fast_in vlogic 0 sg13g2_buf_1
 
-vsource source 0 1.7
+* input, which the load holds after sleep entry
+vsource source 0 {level}
 rsource source vin 50
 
-xdut vdda vddd 0 ibias vin vout bias_en gate_en kadwakebuffer
+xdut vdda vddd 0 ibias vin vout bias_en gate_en fast_en kadwakebuffer
+
 cload vout 0 15p
 
-.options method=gear
+* The sleep step is some 1e-5 of the held level, so the tolerance is tightened to match: at the
+* default 1e-3, gear and trapezoidal integration differed by 0.2 mV on the step, and one run in
+* thirty stopped on a timestep too small as the gate closed.
+.options method=gear reltol=1e-5 itl1=300
 .control
 save v(vout) v(xdut.outa) i(vdda) i(vddd)
 tran 5n 36u

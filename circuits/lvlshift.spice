@@ -1,10 +1,15 @@
 * kadwakebuffer 1.2 V to 3.3 V level shifter
-.subckt lvlshift vdda vddd vss in out out_b
+.subckt lvlshift vdda vddd vss in out out_b enable enable_b
 
 * pull-downs
 * The reset device takes VDDD on its gate and the input on its source, so no inverter is needed on VDDD.
-xm1 latch_b in vss vss sg13_hv_nmos w=3u l=0.6u ng=1      ; still flips at skewed_cold down to 0.8 um, so about 4x margin
+xm1 latch_b in set_s vss sg13_hv_nmos w=3u l=0.6u ng=1      ; still flips at skewed_cold down to 0.8 um, so about 4x margin
 xm2 latch vddd in vss sg13_hv_nmos w=3u l=0.6u ng=1       ; matched to xm1
+
+* enable
+* With enable low the shifter stays off whatever its input, so a mode pin held high asleep draws nothing.
+xm15 set_s enable vss vss sg13_hv_nmos w=6u l=0.6u ng=2     ; on 3.3 V, twice xm1 so that it adds little to the pull-down
+xm16 latch enable_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1   ; several times xm3, as xm14
 
 * latch
 xm3 latch latch_b vdda vdda sg13_hv_pmos w=0.3u l=2u ng=1   ; weak, so 1.08 V on xm1 or xm2 wins against 3.6 V here

@@ -249,3 +249,251 @@ that loads the kit's compiled PSP models, and the gate, the level shifters and t
 stay transistors in the model's wrapper. The model bench now records the start-up folder that the
 sign-off gave it in ``fit.json``, and the sequence runs ngspice under that same folder, so the
 kit's models and the single-thread setting are those of the fit.
+
+Diode-side mirror cascode in triode at fast_hot
+-----------------------------------------------
+
+The headroom table used to leave out the diode-side cascode of the PMOS mirror (``xm7``). Once
+``make size`` listed it, in both settling modes, it read well under the 50 mV rule at fast_hot
+with VOUT at 0.5 V, while the output-side cascode and the mirror itself had hundreds of
+millivolts. VBPC came from the 2 um by 2 um diode on 5 uA, one sink unit of the old bias, which
+put it too far under VDDA for the hot, fast PMOS. The VBPC branch now runs on 2 uA (two 1 uA
+sink fingers, which also trims the VDDA bias branches), so the same diode sits nearer VDDA and
+moves margin from the mirror to its cascode. ``sizing/headroom.txt`` now reads at least 87 mV
+on ``xm7`` (fast_hot, 2 us mode, VOUT 0.5 V) and at least 108 mV on the mirror (slow, 1 us
+mode, VOUT 1.7 V), with the smallest margins of the table 102 mV on the sinks at slow and
+51 mV on the NMOS cascodes at slow_hot.
+
+Model bench fitted every card in the 2 us mode
+----------------------------------------------
+
+Run with ``--at fast=0,1``, the model bench printed the same figures in both modes, with a
+fitted slew current of 19.98 uA each time at typical. The sign-off's header sets ``.param
+fast=1`` ahead of the deck, but each deck's own default ``.param fast=0`` came after it, and
+ngspice keeps the last definition. The bench now drops every deck default that the header also
+sets, and stops when the mode it was given and the header's disagree. At typical the 1 us mode
+then fits 38.3 uA and agrees with the transistors to 0.73 % (``signoff sim
+signoff/kadwakebuffer.toml model --schematic --corner typical --at fast=0,1``).
+
+OUTA clamp of the model leaked into the awake follower
+------------------------------------------------------
+
+With the sleep-entry hold in the model, a pin test with ``en_b`` low and ``opened`` high left
+OUTA at 1.0984 V for a 1.1 V input. The model's logic inputs pass through a tanh with a 0.5 V
+band at mid-rail, which left about 0.14 % of the asleep state, and that fraction of the clamp
+pulled on OUTA. The band is now 0.1 V and the error is under 1 mV (``tests/test_model_pins.py``).
+
+Linearity fit would empty the sign-off's folder
+-----------------------------------------------
+
+Found by reading the code, not in a run: ``scripts/linearity.py`` called ``signoff sim`` for
+its fit without ``--out``, whose default folder is the one that the sign-off writes and that
+``make datasheet`` reads afterwards in CI. Each fit now runs in
+``build/linearity/CORNER_MODE/fit``.
+
+Charge of the output gate left on the held load
+-----------------------------------------------
+
+Sleep entry left -2.34 mV on 15 pF held at 0.5 V and +1.08 mV at 1.7 V at typical, in both
+modes (``signoff sim signoff/kadwakebuffer.toml supply --schematic --corner typical --at
+fast=0,1 --at level=0.5,1.7``), against the 0.24 mV of the project's sleep_step row. Scratch runs
+that saved the gate's lines showed the whole step inside 5 ns of GATE_EN falling: the core keeps
+its bias until ``opened`` rises, so what is left is the channel and overlap charge of the two
+switch devices, NMOS-heavy at the bottom of the range and PMOS-heavy at the top, which ordering
+cannot remove.
+
+Attempt 1 added dummies of half the switch's width (NMOS 7.5 um on ``gate_b``, PMOS 15 um on
+``gate_n``, source and drain on the load): -0.75 mV at 0.5 V and +0.59 mV at 1.7 V at typical
+(scratch copy of the supply deck). More than half of each device's charge reaches the load.
+
+Attempt 2 sized the dummies from the measured share (NMOS 12 um, PMOS 27 um): +0.04 and -0.06 mV
+at the two ends at typical, but +0.36 mV at 1.1 V and -0.57 mV at 1.7 V at slow and slow_hot
+(supply bench at every corner, both modes, levels 0.5, 1.1 and 1.7 V). The weak pull-down of
+``gate_n`` (0.5 um by 2 um) let the NMOS turn off over several nanoseconds, so its share of the
+charge changed with the level and the supply and no fixed dummy could follow it.
+
+Attempt 3 gave both switch edges strong drivers (``gate_b`` pull-up 6 um, ``gate_n`` pull-down
+4 um by 0.6 um), which keeps each device's share nearly the same at every level and corner, and
+fitted the dummies to it on the typical corner: the NMOS dummy at 8 um (about half) and the PMOS
+dummy at 17.5 um. The step is now -0.16 to +0.06 mV at 0.5, 1.1 and 1.7 V, every corner, both
+modes, on the schematic (supply bench, the same sweep). The settling time at slow_hot did not
+move (1.686 and 0.930 us, settle bench) and the wake at typical is unchanged (4.75 us). The
+row sleep_step now holds it at all three levels.
+
+Committed fit differed from its rebuild on another machine
+----------------------------------------------------------
+
+The sign-off's rebuilt check failed in a clean-clone CI run: ``make size-check`` wrote the same
+fitted n, Kp, Vth and Ispec as ``sizing/ekv_fit.json``, but four of its error figures moved in
+the third digit (an ID error of 1.806 % against 1.803 %, 2.255 % against 2.256 %). The committed
+file had been written on an earlier machine; two rebuilds on this one came out byte-equal to each
+other, and the difference between the machines was not traced further. The error figures are
+worst cases over an interpolated grid, so they carry the sweep's last digits. They are now
+written at two significant digits, the parameters still at four, and the fit was written again
+with ``make size``; the sizes and the headroom table did not change.
+
+Charge-balance dummy stopped two benches
+----------------------------------------
+
+The first clean-clone CI run after the gate's dummies went in lost the wake bench at typical
+(the asleep operating point failed: gmin stepping, source stepping and the transient fallback
+all gave up, "trouble with node ibias") and the model bench at typical in both modes (the
+model's loop gain came out as -1 at 100 kHz and 1e12 at 1 GHz, so no crossover was found). Both
+ran with the extracted core; the schematic runs had passed. Taking the PMOS dummy out of a copy
+of each deck cleared both. In the model's loop deck the dummy also worked with its gate on a
+fixed rail, or with its gate line given a capacitor of its own, but not on ``gate_n``, where it
+shared the line with ``xmn`` and the ``opened`` NOR; the cause inside ngspice was not traced.
+A 1 ohm strap between the dummy's drain and source, tried first, cleared the loop but was an
+ideal resistor inside the IP and did not clear the wake bench, which needed 300 Newton steps
+(``itl1``) on top. The PMOS dummy now has a driver of its own, a copy of the NMOS gate driver,
+and neither the strap nor the extra steps are needed: the wake bench at typical gives 4.752 us
+in both modes, the model bench at typical 0.54 and 0.91 % agreement, and the sleep step is
+-0.153 to +0.065 mV at every corner, level and mode on the schematic (``signoff sim
+signoff/kadwakebuffer.toml supply --schematic --corner typical,slow,slow_hot,fast_hot,skewed_cold
+--at fast=0,1 --at level=0.5,1.1,1.7``).
+
+Model's loop deck and the supply bench stopped at other corners
+---------------------------------------------------------------
+
+The next clean-clone CI run, with the PMOS dummy on its own driver, lost the model bench at slow
+in both modes (the same singular AC solution, gain -1 at 100 kHz) and the supply bench at
+fast_hot in the 1 us mode with the load at 1.7 V (timestep too small at 13.0015 us, as the gate
+closes, "trouble with node ibias"). In a copy of each deck almost any small change moved the
+failure away, so neither was a fault of the circuit but a fragile solution.
+
+The model's loop deck broke its loop with 1e9 H and injected through 1 F, which puts entries
+some twenty decades apart into the AC matrix. It now closes the loop at DC through a buffered
+low-pass copy of OUTA (1e6 ohm into 1 F) and injects with a voltage source in series with VINN,
+which loads neither node. At typical and slow in both modes the fitted slew current, gm and
+agreement came out as before to the printed digits (``signoff sim signoff/kadwakebuffer.toml
+model --corner typical,slow --at fast=0,1``: 0.73 to 1.02 %).
+
+The supply bench ran at ngspice's default relative tolerance of 1e-3, which is 1.7 mV at a load
+of 1.7 V, against a step of a few tens of microvolts. On the failing deck, gear and trapezoidal
+integration gave +0.05 and -0.165 mV at that tolerance, and both gave +0.049 mV at 1e-5, where
+the timestep failure also went. The bench now runs at 1e-5 (about 40 s a run in place of 8 s).
+The figures in the note on the gate's charge above were taken at the old tolerance; at 1e-5
+with the extracted core the step is -0.164 to +0.060 mV at 0.5, 1.1 and 1.7 V, every corner,
+both modes (``signoff sim signoff/kadwakebuffer.toml supply --corner
+typical,slow,slow_hot,fast_hot,skewed_cold --at fast=0,1 --at level=0.5,1.1,1.7``).
+
+CI over its half hour
+---------------------
+
+With the supply bench at the tighter tolerance, a clean-clone run of ``.ci/run`` took 30 min
+14 s, over the half hour that the project allows it; the four linearity records ran one after
+another for 11 min of it. They write to folders of their own and run one ngspice thread each,
+so ``make linearity`` now starts them side by side and waits for all four: 3 min 10 s on this
+machine, with the same figures to the printed digits.
+
+Datasheet left the offset row blank
+-----------------------------------
+
+The datasheet that a clean-clone CI run wrote had no mode, typical or worst value on the input
+offset row, while the sign-off's own table had 0.84 and 0.89 mV. The sign-off writes the place of
+a sampled row as "typical fast=0, sigma of 30 samples", and the generator took "0," as the mode,
+which matched neither. It now reads what follows a comma as a note and keeps it in the place
+(``tests/test_datasheet.py``), and the next CI run's datasheet has the row in both modes.
+
+Shifter stays on as VDDD browns out (unmet)
+-------------------------------------------
+
+With VDDD falling slowly under a shifter that is on, the VDDD-loss detector trips only at
+0.49 V (fast_hot) to 0.68 V (skewed_cold), so the whole buffer stays awake with its logic supply
+at 0.6 V. After the trip the input, still at VDDD, pulls the latch against its clear, and the
+shifter draws 0.1 to 1.3 uA from VDDA until VDDD is near 0.3 V (a scratch staircase of VDDD from
+0.9 V to 0 V in 0.1 V steps, every corner). The lvlshift bench now browns out a second shifter
+(VDDD from its level to 0.7 V and on to 0 V in 50 mV steps held 6 us each, the driver's output
+high and following it), and the row brownout_draw (our own) holds the VDDA draw at the end of
+each level within 30 nA, so that three shifters and the sleeping core stay under the 100 nA of
+power-down. It prints no figure where out is still high at any level, and with the shifter as
+built out stays high at 1 (slow, skewed_cold) to 5 (fast_hot) of the levels. The row stands on
+the open list.
+
+Raising the trip is the easy half. With the detector's NMOS at 0.3/10 um in series with
+0.3/5 um in place of 1/0.6 um, a DC sweep of the detector alone puts the trip at 0.76 V
+(slow_hot) to 0.99 V (skewed_cold), 86 mV under the 1.08 V of skewed_cold. But once the
+detector has cleared the latch, out falls and takes the detector's supply with it, and the input
+at 0.7 V pulls the latch again. Three attempts at a memory that keeps the shifter off failed:
+
+1. A lockout latch set by the detector, which cut the set path, with the detector still clearing
+   the main latch itself. The main latch cleared and out fell before the lockout had flipped, so
+   the set path stayed open and drew 3.8 to 13.8 uA at 0.7 to 0.8 V.
+2. The lockout clearing the main latch only once it had committed, armed again by a low input
+   with VDDD present, a disabled shifter always armed. On the staircase it held the draw to 0.04
+   to 0.23 nA at every corner, with 1.6 to 2.3 pC and a 134 to 436 uA peak at the trip. But a
+   latch that the input cannot reset has a second DC solution with the input high, the shifter
+   locked out, and ngspice found it: the INL bench read an offset of 1.58 V at slow_hot, the
+   model's drive deck at typical came up with the gate's shifter locked, and nodesets on
+   ``armed`` and ``armed_b`` did not help, because almost every deck reaches its operating point
+   by gmin stepping, which starts afresh without them.
+3. The lockout made asymmetric so that gmin stepping settles it armed. A pull-up on ``armed``
+   of 0.6/0.5 um against 0.3/2 um settled every INL run armed but stopped the lockout locking at
+   slow (746 nA at 0.7 V); 0.45/2 and 0.6/2 um locked at every corner but left the loop decks of
+   the core and of the model with the lockout locked (skewed_cold, 1 us mode, 105 C) or half-way
+   at 1.3 V (typical). An operating point by ngspice's transient start-up settled it armed, but
+   the loop decks close their loop through 1e9 H, which no transient start-up settles.
+
+The shifter is as it was before these attempts. Any memory that keeps a browned-out shifter off
+without drawing is a latch whose locked state is also a DC solution with the input high, and
+telling 0.7 V from 1.08 V on the input without a latch takes a comparator that draws more than
+30 nA in power-down. A fix needs either such a reference or benches that reach their operating
+point from a sleep, and it is left open.
+
+The same work moved two bench details that stay. The wake bench's asleep operating point failed at
+typical with the gate or the shifters extracted ("trouble with node ibias"), and the supply bench's
+at skewed_cold. The 5 uA reference into IBIAS was an ideal current source, so with the bias diode
+off nothing limited the node. Every bench now takes it through a PMOS mirror from the reference
+supply (4/4 um), and the asleep decks also run ``itl1=300``.
+
+Extracted gate left its coupling on the held load
+-------------------------------------------------
+
+With the output gate first drawn like the core, the sleep step at slow reached -1.17 mV at 1.7 V
+(-0.54 mV at 1.1 V, -0.08 mV at 0.5 V). Runs that dropped single capacitors from the extraction
+showed three terms: 14 fF from OUTA to VOUT gave -1.58 mV, because the clamp pulls OUTA to VSS
+once the gate is open, the coupling of ``gate_b`` gave +2.0 mV, and those of ``gate_n`` and
+``gate_nd`` gave -1.43 mV. VOUT now runs on its own spine and on tracks under the rows, and the
+columns of the switch and dummy units are split so that OUTA leaves upward and VOUT downward,
+which brought OUTA to VOUT down to 1.51 fF. The step was then -0.230 to -0.008 mV at slow and
+fast_hot, and with the PMOS dummy retuned from 17.5 to 16.5 um it is -0.154 to +0.136 mV at every
+corner, level and mode (supply bench, core, gate and shifters extracted).
+
+The kit's generator draws 0.063 um2 of Metal1 on a 0.3 um finger, under the 0.09 um2 of M1.d
+(four markers on the gate), so the row helper widens it to 0.5 um. Extraction put about 24 fF
+on each of the shifter's latch nodes, and its rising delay went from 1.26 ns on the schematic to
+2.11 ns at typical.
+
+Model fits
+----------
+
+- The model's wake stopped at the enable edge with "timestep too small" on the VDDA branch at
+  slow_hot in the 1 us mode, because ``ddt()`` sat inside the product that forms the
+  transconductor's current. A node of its own now holds the tail capacitance's current as a share
+  of ``islew``, and the wake ran (2.712 us against the transistors' 2.765 us).
+- The bias lag was first fitted at 1.2 ns, because the half-way crossing of the wake's supply
+  current fell on the shifters' switching spike at the enable edge; the last half-way crossing
+  fell on a plateau at about 47 of 93 uA, with the tail on and the mirror not yet. The fit now
+  takes the first instant that the current stays above its final value for 100 ns, which is when
+  the load starts to slew, and the wake agrees within 1.8 %.
+- A cubic static error alone missed the bend at 0.5 V that the lower output limit puts into the
+  range (2 uV residual at slow_hot, 1 us mode). The limits and the error are now fitted in turn,
+  each with the other's share taken out, and the residual fell to 0.21 uV.
+- A three-parameter soft limit could not follow the top of the follower's sweep, which
+  saturates faster than exponentially. Each limit now carries ``islew`` at its knee, with the
+  knee and the softness fitted in volts, within 4.2 mV from 0 V to VDDA.
+- With the slew current from the output current alone the model was 3.4 % fast on the rising
+  step and 2.9 % slow on the falling one at slow_hot in the 1 us mode, because the pair's common
+  source holds 1.45 pF that slows rising slews and starts falling ones early. The model carries it
+  as ``ctail``, fitted from an AC run, and the errors fell to 1.1 and 1.8 %.
+
+CI over its half hour again
+---------------------------
+
+The clean-clone run of ``.ci/run`` with the gate and the shifters drawn took 33 min 33 s. The
+buffer's planted faults took 13.8 min of it, and the tail fault's entry on the model's slew
+current alone 13.7 min, because the model bench sizes its records from the fitted slew current
+and the fault cuts that to a quarter, so each of its transistor and model records runs about four
+times as long. The other faults were done within 4 min. The linearity records took 5.3 min, as
+each refits the model before its record. Cutting the fault's time (a short command of our own on
+the fitted slew current, or a record length that does not grow with the fault) is not built yet.

@@ -7,7 +7,9 @@ start-up, the logic's sequences and the run time of the sign-off), and only faul
 be shown were kept (rows 1 to 10). Once the whole buffer met every binding row on its
 schematic at the five corners, a second review read the later parts of the plan (the drawn
 core, the model, the sequencer flow, the datasheet and the planted faults) against the built
-circuits and the sign-off's own rules (rows 11 to 19). The table keeps each case, the fix taken
+circuits and the sign-off's own rules (rows 11 to 19). A third read the plan's settling mode
+and sleep entry against the drawn core and the model (rows 20 to 33), and a review of the
+landed buffer added the shifters' behaviour as VDDD browns out (row 34). The table keeps each case, the fix taken
 into the plan and what covers it now. "Pending" means the covering run is not built yet, and
 the case is on the open list in ``signoff/pending``.
 
@@ -37,8 +39,10 @@ the case is on the open list in ``signoff/pending``.
      - serious
      - Weak keepers return each shifter to off when VDDD is absent.
      - ``benches/lvlshift.sp`` run with VDDD at 0 V powers up off at every corner. A shifter
-       left on when VDDD is lost returns to off only by leakage (about 0.1 ms at fast_hot, never
-       when cold, in scratch runs of the shifter alone), which is listed, and the crossings run that keeps the case is pending.
+       that is on when VDDD is lost is cleared by a small detector that runs from its own
+       output (design notes, section Level shifter left on when VDDD is lost), and the
+       project's own row vddd_loss_off holds its turn-off within 100 us of VDDD falling under
+       0.4 V at every corner.
    * - 3
      - Level shifters at sf, 3.6 V, 1.08 V and -40 C, which no corner covered. A slow NMOS
        with little overdrive faces a strong PMOS latch and may never flip, and RDY then rises
@@ -60,7 +64,8 @@ the case is on the open list in ``signoff/pending``.
        one unit instead of four.
      - The cascode fault is planted with an entry aimed at the inl row, which does not catch
        it, and a second entry aimed at the project's systematic_offset row, which does (see
-       below). The single-unit tail is not planted yet.
+       below). The tail fault (row 23) is planted against the settle row and the model's slew
+       current.
    * - 6
      - Power-down clears GATE_EN and BIAS_EN on one edge. The OUTA clamp can close before the
        gate's PMOS half opens and take charge from the array.
@@ -138,8 +143,8 @@ the case is on the open list in ``signoff/pending``.
      - The model's static error against output level is fitted from the inl bench's DC sweep
        at the same corner. The model bench prints the model's DC-sweep INL beside the
        transistors'.
-     - Pending: the model is not built yet. Those two figures at every corner and
-       ``make linearity`` against the inl row will cover it.
+     - The model bench prints both INL figures at its corner, and ``make linearity`` samples
+       1024 levels on the fitted model at typical and slow_hot in CI.
    * - 16
      - The single-unit tail moves the transistors and the fitted model together, so
        model_agreement stays within 10% and no figure of the model is seen to move. A fault
@@ -147,7 +152,8 @@ the case is on the open list in ``signoff/pending``.
      - serious
      - A second entry for the same patch is aimed at a figure of the model alone (a goal on
        the fitted slew current, or a short command of our own), which passes on a clean copy.
-     - Pending: the model is not built yet.
+     - The entry single_tail_unit_model_slew aims the same patch at the project's own
+       slew-current row of the fitted model.
    * - 17
      - The sign-off's values file says schematic for a bench whenever any of its cells has no
        layout. A datasheet built from it would publish the extracted core's settling as a
@@ -155,7 +161,8 @@ the case is on the open list in ``signoff/pending``.
      - moderate
      - The datasheet takes the label from the configuration (core extracted, gate and
        shifters schematic, model rows model), with a short test on a sample values file.
-     - Pending: the datasheet is not built yet.
+     - ``tests/test_datasheet.py`` on a sample values file, and the datasheet that
+       ``make datasheet`` writes in CI.
    * - 18
      - The kit's Magic generator for cap_cmim draws at most 30 um a side and clamps larger
        values, so a 36.5 um square MIM comes out 32% small and fails LVS.
@@ -168,8 +175,116 @@ the case is on the open list in ``signoff/pending``.
        transistors and agree with them by construction.
      - moderate
      - The model's subcircuit is ``core_model``, with its own wrapper.
-     - Pending: the model is not built yet. A short test will check that the model's settle
-       deck instantiates ``core_model`` and no kit device.
+     - ``tests/test_model_deck.py`` checks that the model's decks instantiate ``core_model``
+       and no kit device.
+
+   * - 20
+     - By the plan's first tables the 1 us mode drew 139 to 150 uA at typical, against the
+       100 uA active row, which names no mode.
+     - serious
+     - The 1 us mode runs a 40 uA tail, the pair at an inversion coefficient of about 1, sinks
+       at 1.1 times the tail, about 8 uA of VDDA bias branches and a gate of at most 0.6 kOhm.
+     - active_current at fast = 0 and fast = 1.
+   * - 21
+     - With the NMOS cascodes left whole, the 1 us mode runs them at twice the density and the
+       sinks drop from 104 to about 83 mV over saturation at slow.
+     - serious
+     - The cascodes are switched in halves like the sinks, on a VBNC pass device and clamp of
+       their own. The mirror stays whole.
+     - The headroom table of ``make size`` in both modes, with its 100 mV and 50 mV checks in
+       ``tests/test_sizing.py``, and the inl row in both modes.
+   * - 22
+     - An NMOS pass device on the tail's VBP line stays 0.32 to 0.51 V under its body-raised
+       threshold, so the added tail units never turn on.
+     - serious
+     - PMOS pass devices on ``fast_b`` for lines that bias PMOS gates, NMOS on ``fast`` for VBN
+       and VBNC.
+     - settle_mode_1us at every corner, and the planted fault tail_pass_on_fast (the PMOS pass
+       device driven by ``fast``).
+   * - 23
+     - A five-unit tail in the 2 us mode puts the fitted slew current over the project's own
+       15 to 25 uA row and rewrites the lines that the tail fault's patch edits.
+     - serious
+     - The 2 us mode keeps a 20 uA tail. The slew-current row has a band around each mode's
+       tail, and the tail fault builds the fixed half of one unit.
+     - The model bench in both modes and the faults check.
+   * - 24
+     - In the 1 us mode the VBN line carries about twice the gate area, so the bias lines come
+       up later than the 2.5 us of WAIT_BIAS allowed for at slow.
+     - moderate
+     - The wake bench prints when the bias lines are up (VBNC at 95%) and sets the counts for
+       each mode from it: 15 and 30 cycles in the 2 us mode, 25 and 20 in the 1 us mode.
+     - wake_time and wake_error at fast = 0 and fast = 1 at every corner.
+   * - 25
+     - FAST_EN held high through power-down keeps the third shifter on, and its VDDD-loss
+       detector draws about 70 nA at fast_hot.
+     - moderate
+     - The mode's shifter flips only while the core is awake, so it is off in power-down.
+     - powerdown_current at fast = 1.
+   * - 26
+     - The larger pair gives the 2 us mode a gate-open crossover of 20 to 22 MHz, with the
+       folding pole at about twice it.
+     - moderate
+     - The 2 us mode binds the gate-open margin, and both modes are judged.
+     - phase_margin_open and core_phase_margin_open at fast = 0 and fast = 1.
+   * - 27
+     - Sinks at 1.25 times the tail were 6.25 and 12.5 units of 5 uA, which cannot be built.
+     - low
+     - Sinks at 1.1 times the tail, in two equal halves of 22 fingers.
+     - The netlist and the supply bench.
+   * - 28
+     - FAST was taken by one flop with no synchroniser, and nothing reported the mode.
+     - low
+     - FAST passes the two-flop synchroniser of PD's release, and FAST_EN is an output.
+     - The sequencer bench's cases with FAST changing at the edge that leaves SLEEP and while
+       READY.
+   * - 29
+     - PD cleared the bias while the gate was still turning off, and the step left on the held
+       load reached -1.95 mV at skewed_cold. With the load at 0.5 V the gate's own charge
+       injection left about -1 mV even with the bias held.
+     - serious
+     - The core holds its bias until the gate's ``opened`` flag rises, and dummies on the load
+       side of the gate, switched by fast edges, take back its channel and overlap charge.
+     - The project's own row sleep_step at 0.5, 1.1 and 1.7 V, at every corner in both modes.
+   * - 30
+     - The model has no VDDA current, wakes at the enable edge with no bias start-up and clamps
+       at the open-loop swing.
+     - serious
+     - A VDDA current, a fitted bias start-up lag, limits from the follower's own DC sweep and
+       committed cards.
+     - The model bench prints, beside the transistors', a falling step, the rising step into
+       10 pF and the time from BIAS_EN to the load in band in the row's mode, and the supply
+       current; ``make cards-check`` in CI compares the committed cards under ``model/cards/``
+       with the ones the sign-off just fitted.
+   * - 31
+     - The model's static error is a 7th-order polynomial fitted to a 7.6 uV span, and the
+       agreement row judges the very step that gives the fitted slew and time constant.
+     - serious
+     - A low-order error fit held to 0.5 to 1.7 V, and slew and gm fitted from other runs.
+     - model_agreement on the settle bench's step, which no fit uses: the static error is a cubic
+       over the input range fitted with the output limits, gm and the second pole come from
+       the loop deck, and the slew current from the output current with OUTA held.
+   * - 32
+     - The sinks were interdigitated ABAB, so their centroids stood about 23 um apart.
+     - moderate
+     - The sinks and their added halves in a common-centroid order.
+     - offset_sigma and systematic_offset in both modes, on the extracted core.
+   * - 33
+     - The headroom table left out the diode-side mirror cascode M7, which sat 61 mV into
+       triode at fast_hot.
+     - moderate
+     - Every stacked device in the table, M7 among them, with VBPC set so that M7 keeps its
+       margin in both modes.
+     - The headroom test of ``make size`` in both modes, and systematic_offset.
+   * - 34
+     - With VDDD falling slowly under an awake buffer, the shifters' VDDD-loss detector trips only
+       at 0.49 V (fast_hot), so the buffer stays on at 65.7 uA, and after the trip the input
+       still pulls against the clear, drawing up to about 1 uA until VDDD is under 0.34 V.
+     - serious
+     - None yet. A detector trip at 0.76 to 0.99 V with a lockout latch met the draw, but the
+       latch's locked state is also a DC solution, which the benches' operating points found.
+     - brownout_draw (our own row) on the lvlshift bench, the VDDA draw with VDDD held at every
+       50 mV step from 0.7 V to 0 V at every corner, unmet and on the open list.
 
 The second review found the layout capacitance on the folding nodes small beside their 1 pF of
 device capacitance, and the CI time within 30 minutes with the extracted core, the faults, the

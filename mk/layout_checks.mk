@@ -1,14 +1,23 @@
-# Checks of our own on the drawn core
+# Drawn blocks and the checks of our own on them
 
+LAYOUT_CELLS := core tgate lvlshift
+LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
+LAYOUT_PNG := $(LAYOUT_CELLS:%=doc/%_layout.png)
 CORE_GDS := build/layout/core.gds
-CORE_PNG := doc/core_layout.png
 
 .PHONY: latchup layout-png
 
-latchup: $(CORE_GDS) | $(READY)
-	$(PYTHON) scripts/latchup.py $(CORE_GDS)
+# Every block is measured, and one that fails does not stop the others.
+latchup: $(LAYOUT_GDS) | $(READY)
+	@status=0; for cell in $(LAYOUT_CELLS); do \
+		echo "$$cell:"; \
+		$(PYTHON) scripts/latchup.py build/layout/$$cell.gds --top $$cell || status=1; \
+	done; exit $$status
 
-layout-png: $(CORE_PNG)
+layout-png: $(LAYOUT_PNG)
 
-$(CORE_PNG): $(CORE_GDS) | $(READY)
-	$(PYTHON) scripts/layout_png.py $(CORE_GDS) $@
+# The gate and the shifter are small, so their pictures are narrower than the core's.
+PNG_WIDTH = $(if $(filter core,$*),800,480)
+
+doc/%_layout.png: build/layout/%.gds | $(READY)
+	$(PYTHON) scripts/layout_png.py $< $@ --top $* --width $(PNG_WIDTH)

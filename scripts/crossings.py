@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Runs the benches once at the crossings of crossings/crossings.toml and writes doc/crossings.rst."""
+"""Runs the benches once in each mode at the crossings of crossings/crossings.toml and writes doc/crossings.rst."""
 
 import argparse
 import csv
@@ -14,16 +14,20 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from datasheet import MODES, netlist_label
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/crossings.toml"
 SIGNOFF_CONFIG = "signoff/kadwakebuffer.toml"
 OUT = Path("build/crossings")
 DOC = Path("doc/crossings.rst")
-PARALLEL_RUNS = 3
+PARALLEL_RUNS = 2
 
 # runs at a crossing with VDDD, and with VDDD absent
 # Each run is a bench with its --at conditions. The loop bench takes the loads of the
-# phase-margin row and the gate-open condition in two runs.
+# phase-margin row and the gate-open condition in two runs. A bench in MODED_BENCHES runs
+# once in each settling mode. The shifter has no mode, and with VDDD absent FAST_EN can't rise.
+MODED_BENCHES = {"settle", "inl", "loop", "supply", "wake"}
 POWERED_RUNS = [
     ("settle", []),
     ("inl", []),
@@ -39,17 +43,22 @@ ABSENT_RUNS = [
 ]
 
 # figures and the specification's limits
-# scope: None binds at every corner, a corner name binds there only, "stretch" gates nothing,
-# "own" is a target of our own, and "vdd" scales the bound by the corner's VDDA.
+# bound: "max", "min", or "abs" for a band around zero. scope: None binds at every corner,
+# a corner name binds there only, "stretch" gates nothing, "own" is a target of our own,
+# and "vdd" scales the bound by the corner's VDDA. An eighth item limits a check to one mode.
 POWERED_CHECKS = [
     ("settle", "settle_us", None, "max", 5.0, "us", None),
+    ("settle", "settle_us", None, "max", 2.0, "us", None, "0"),
+    ("settle", "settle_us", None, "max", 1.0, "us", None, "1"),
     ("inl", "inl_mv", None, "max", 0.6, "mV", None),
+    ("inl", "offset_mid_mv", None, "abs", 1.0, "mV", "own"),
     ("loop", "pm_deg", "cload_10p", "min", 60.0, "deg", None),
     ("loop", "pm_deg", "cload_15p", "min", 60.0, "deg", None),
     ("loop", "pm_deg", "gate_0", "min", 45.0, "deg", None),
     ("loop", "gain_db", "cload_15p", "min", 80.0, "dB", "stretch"),
     ("supply", "active_ua", None, "max", 100.0, "uA", "typical"),
     ("supply", "powerdown_na", None, "max", 100.0, "nA", "fast_hot"),
+    ("supply", "sleep_step_mv", None, "abs", 0.24, "mV", "own"),
     ("wake", "wake_us", None, "max", 10.0, "us", None),
     ("wake", "error_mv", None, "max", 1.0, "mV", None),
     ("lvlshift", "delay_rise_ns", None, None, None, "ns", None),
@@ -93,16 +102,16 @@ def is_absent(corner):
     return corner.get("params", {}).get("vddd", 1.0) == 0
 
 
-def run_folder(corner, bench, conditions):
+def run_folder(corner, bench, conditions, mode):
     suffix = "".join("_" + condition.split("=")[0] for condition in conditions)
-    return OUT / corner["name"] / (bench + suffix)
+    return OUT / corner["name"] / (bench + suffix + (f"_fast_{mode}" if mode else ""))
 
 
-def command_for(corner, bench, conditions):
+def command_for(corner, bench, conditions, mode):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner["name"], "-j", "1"]
-    for condition in conditions:
+    for condition in conditions + ([f"fast={mode}"] if mode else []):
         command += ["--at", condition]
-    return command + ["--out", str(run_folder(corner, bench, conditions))]
+    return command + ["--out", str(run_folder(corner, bench, conditions, mode))]
 
 
 def parse_value(text):
@@ -131,10 +140,10 @@ def read_figures(folder, bench):
 
 
 def run(job):
-    corner, bench, conditions = job
-    folder = run_folder(corner, bench, conditions)
+    corner, bench, conditions, mode = job
+    folder = run_folder(*job)
     folder.parent.mkdir(parents=True, exist_ok=True)
-    command = command_for(corner, bench, conditions)
+    command = command_for(*job)
     started = time.monotonic()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     elapsed = time.monotonic() - started
@@ -153,7 +162,7 @@ def run(job):
     figures = read_figures(ROOT / folder, bench) if (ROOT / folder).exists() else {}
     if not figures:
         problems.append("no run log")
-    print(f"{corner['name']} {bench} {' '.join(conditions)}: {elapsed:.0f} s"
+    print(f"{corner['name']} {bench} {' '.join(conditions + ([f'fast={mode}'] if mode else []))}: {elapsed:.0f} s"
           + ("" if not problems else ", failed"), flush=True)
     return {"job": job, "figures": figures, "problems": problems, "seconds": elapsed}
 
@@ -170,10 +179,13 @@ def format_value(value):
 
 def judge(check, corner, value):
     """Returns the limit's text and the result for one figure."""
-    bench, figure, selector, bound, limit, unit, scope = check
+    bench, figure, selector, bound, limit, unit, scope = check[:7]
     if bound is None:
         return "no limit", "FAILED, no figure" if value is None else ""
-    if scope == "vdd":
+    if bound == "abs":
+        limit_value = limit
+        text = f"-{limit:g} to {limit:g} {unit}"
+    elif scope == "vdd":
         limit_value = limit * corner["vdd"]
         text = f"{'below' if bound == 'max' else 'above'} {limit * 100:.0f}% of VDDA ({limit_value:.3g} V)"
     else:
@@ -186,7 +198,7 @@ def judge(check, corner, value):
         return text, "FAILED, no figure"
     if math.isnan(value):
         return text, "MISSED, nan"
-    inside = value <= limit_value if bound == "max" else value >= limit_value
+    inside = {"max": value <= limit_value, "min": value >= limit_value, "abs": abs(value) <= limit_value}[bound]
     if scope in (None, "vdd", "own"):
         return text, "met" if inside else "MISSED"
     if scope == "stretch":
@@ -195,26 +207,32 @@ def judge(check, corner, value):
 
 
 def rows_for(corner, results):
+    """A row for each check and each mode that its bench ran in at this crossing."""
     checks = ABSENT_CHECKS if is_absent(corner) else POWERED_CHECKS
     rows = []
     for check in checks:
         bench, figure, selector = check[0], check[1], check[2]
-        matching = [r for r in results if r["job"][0] is corner and r["job"][1] == bench]
-        value, failed = None, None
-        for result in matching:
-            for run_name, values in result["figures"].items():
-                if selector and selector not in run_name:
-                    continue
-                if selector is None and len(result["figures"]) > 1:
-                    continue
-                if result["problems"]:
-                    failed = result["problems"][0]
-                value = values.get(figure)
-        limit_text, verdict = judge(check, corner, value)
-        if failed is not None or not matching or all(not r["figures"] for r in matching):
-            verdict = "FAILED, run failed"
-        condition = {"cload_10p": "10 pF", "cload_15p": "15 pF", "gate_0": "gate open"}.get(selector, "")
-        rows.append((bench, figure, condition, format_value(value), check[5], limit_text, verdict))
+        only = check[7] if len(check) > 7 else None
+        runs = [r for r in results if r["job"][0] is corner and r["job"][1] == bench]
+        modes = [mode for mode in dict.fromkeys(r["job"][3] for r in runs) if only in (None, mode)] or [only]
+        for mode in modes:
+            matching = [r for r in runs if r["job"][3] == mode]
+            value, failed = None, None
+            for result in matching:
+                for run_name, values in result["figures"].items():
+                    if selector and selector not in run_name:
+                        continue
+                    if selector is None and len(result["figures"]) > 1:
+                        continue
+                    if result["problems"]:
+                        failed = result["problems"][0]
+                    value = values.get(figure)
+            limit_text, verdict = judge(check, corner, value)
+            if failed is not None or all(not r["figures"] for r in matching):
+                verdict = "FAILED, run failed"
+            condition = {"cload_10p": "10 pF", "cload_15p": "15 pF", "gate_0": "gate open"}.get(selector, "")
+            rows.append((bench, figure, MODES.get(mode, ""), condition, format_value(value), check[5], limit_text,
+                         verdict))
     return rows
 
 
@@ -236,28 +254,24 @@ def describe(corner):
 
 
 def write_doc(corners, results, crossings, minutes):
-    drawn = [cell["name"] for cell in crossings.get("cell", []) if cell.get("layout")]
-    netlist = ("The core is simulated from the extraction of its drawn layout, and the gate and the "
-               "shifters from their schematics." if drawn else
-               "Every block is simulated from its schematic.")
     summary_rows, sections, misses = [], [], []
     for corner in corners:
         rows = rows_for(corner, results)
-        failed = [row for row in rows if row[6].startswith("FAILED")]
-        missed = [row for row in rows if row[6].startswith("MISSED")]
+        failed = [row for row in rows if row[7].startswith("FAILED")]
+        missed = [row for row in rows if row[7].startswith("MISSED")]
         result = "all met" if not failed and not missed else ", ".join(
             part for part in (f"{len(missed)} missed" if missed else "",
                               f"{len(failed)} failed" if failed else "") if part)
         summary_rows.append((corner["name"], corner["process"], f"{corner['vdd']:.1f} V",
                              f"{corner['temp']:g} C", f"{corner.get('res', 'typ')}/{corner.get('cap', 'typ')}",
                              "absent" if is_absent(corner) else f"{corner['params']['vddd']:g} V", result))
-        for row in failed + missed:
-            misses.append(f"- {corner['name']}: {row[0]} {row[1]} {row[2]} reads {row[3]} {row[4]} "
-                          f"against {row[5]} ({row[6].lower()}).".replace("  ", " "))
+        for bench, figure, mode, condition, value, unit, limit, verdict in failed + missed:
+            place = ", ".join(part for part in (corner["name"], mode and f"{mode} mode", condition) if part)
+            misses.append(f"- {place}: {bench} {figure} reads {value} {unit} against {limit} ({verdict.lower()}).")
 
         runs = [r for r in results if r["job"][0] is corner]
         lines = [corner["name"], "-" * len(corner["name"]), "", describe(corner) + ".", ""]
-        lines += table(("Bench", "Figure", "Condition", "Value", "Unit", "Limit", "Result"), rows)
+        lines += table(("Bench", "Figure", "Mode", "Condition", "Value", "Unit", "Limit", "Result"), rows)
         problems = [p for r in runs for p in r["problems"]]
         if problems:
             lines += ["", "The sign-off reported:", ""]
@@ -269,13 +283,15 @@ def write_doc(corners, results, crossings, minutes):
     introduction = " ".join([
         "The five corners of the sign-off hold the specification's rows, but the supply, temperature",
         "and process ranges also cross in ways that none of them reaches. We run each block's shortest",
-        "bench once at those crossings, outside CI: slow and cold at 3.6 V, fast and hot at 3.0 V, the",
-        "passives' corners against the transistors', and VDDD absent. The corners are defined in",
-        "``crossings/crossings.toml``, which holds no rows, so the limits beside each figure are the",
-        "specification's, applied by the script. A limit that the specification sets at one corner",
-        "only is printed beside the figure and binds nothing here, and a run that crashed is written",
-        "as failed.",
-        netlist,
+        "bench once in each settling mode at those crossings, outside CI: slow and cold at 3.6 V, fast",
+        "and hot at 3.0 V, the passives' corners against the transistors', and VDDD absent. The level",
+        "shifter has no mode, and with VDDD absent FAST_EN cannot rise, so those runs are made once.",
+        "The corners are defined in ``crossings/crossings.toml``, which holds no rows, so the limits",
+        "beside each figure are the specification's and our own, applied by the script. A limit that",
+        "the specification sets at one corner only is printed beside the figure and binds nothing here,",
+        "and a run that crashed is written as failed.",
+        f'Every bench simulates the buffer as "{netlist_label(crossings, "settle")}". An extracted cell',
+        "carries the capacitance of its layout, and a schematic carries estimated wire loads.",
         f"The last ``make crossings`` took {minutes:.1f} minutes with {PARALLEL_RUNS} ngspice runs at a",
         "time, and every figure that the benches printed is kept in ``build/crossings/figures.csv``.",
     ])
@@ -305,12 +321,12 @@ def write_doc(corners, results, crossings, minutes):
 def write_figures(results):
     with open(ROOT / OUT / "figures.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["corner", "bench", "run", "figure", "value"])
+        writer.writerow(["corner", "bench", "mode", "run", "figure", "value"])
         for result in results:
-            corner, bench, _ = result["job"]
+            corner, bench, _, mode = result["job"]
             for run_name, values in result["figures"].items():
                 for name, value in values.items():
-                    writer.writerow([corner["name"], bench, run_name, name, value])
+                    writer.writerow([corner["name"], bench, MODES.get(mode, ""), run_name, name, value])
 
 
 def main():
@@ -324,12 +340,13 @@ def main():
     if args.corner:
         corners = [c for c in corners if c["name"] in args.corner]
 
-    # runs, three at a time
+    # runs, two at a time
     shutil.rmtree(ROOT / OUT, ignore_errors=True)
     (ROOT / OUT).mkdir(parents=True)
-    jobs = [(corner, bench, conditions)
+    jobs = [(corner, bench, conditions, mode)
             for corner in corners
-            for bench, conditions in (ABSENT_RUNS if is_absent(corner) else POWERED_RUNS)]
+            for bench, conditions in (ABSENT_RUNS if is_absent(corner) else POWERED_RUNS)
+            for mode in (MODES if bench in MODED_BENCHES and not is_absent(corner) else [None])]
     started = time.monotonic()
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         results = list(pool.map(run, jobs))

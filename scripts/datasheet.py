@@ -6,6 +6,7 @@ import csv
 import json
 import math
 import re
+import string
 import sys
 import textwrap
 import tomllib
@@ -22,35 +23,49 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 GENERATOR = "scripts/datasheet.py (make datasheet)"
+TEMPLATE = Path(__file__).resolve().with_name("datasheet.md.in")
 CONFIG = "signoff/kadwakebuffer.toml"
 SIGNOFF_DIR = "build/signoff/kadwakebuffer"
 BENCH_RUNS = "build/datasheet"
 LINEARITY_DIR = "build/linearity"
 LINEARITY_CORNERS = ["typical", "slow_hot"]
-LINEARITY_KEYS = ["corner", "command", "levels", "seed", "sampled_inl_mv", "worst_step_error_mv", "wall_seconds"]
+LINEARITY_KEYS = ["corner", "fast", "window_us", "command", "levels", "seed", "sampled_inl_mv", "worst_step_error_mv",
+                  "wall_seconds"]
 PENDING = "signoff/pending"
 DOC_DIR = "doc"
 LAYOUT_PNG = "core_layout.png"
+
+MODES = {"0": "2 us", "1": "1 us"}
+MODE_LINES = {"0": "-", "1": "--"}
+SETTLE_ROWS = {"0": "settle_mode_2us", "1": "settle_mode_1us"}
+SLEEP_ROW = "sleep_step"
+# the supply deck's default level, the one that the current rows run at
+CURRENT_LEVEL = "1.7"
 WAKE_FIGURES = ["pd_low_us", "bias_en_us", "bias_lines_up_us", "gate_en_us", "ready_us", "in_band_before_rdy_us"]
 PSRR_FIGURES = ["psrr_1k_db", "psrr_100k_db", "psrr_1m_db"]
-
 BAND_MV = 0.24
 FIGURE_SIZE = (8, 5)
 DPI = 100
 
-# words for the cells and conditions in the netlist labels and the tables
 CELL_WORDS = {"core": "core", "tgate": "gate", "lvlshift": "shifters"}
 CONDITION_WORDS = {
     "cload": lambda value: f"{value.rstrip('p')} pF",
     "temp": lambda value: f"{value} C",
     "gate": lambda value: "gate open" if value == "0" else "gate closed",
+    "fast": lambda value: f"{MODES[value]} mode",
+    "level": lambda value: f"load at {value} V",
 }
+PAIR_WORDS = {"settle": "settling time", "slew": "slew rate", "tau": "linear time constant", "inl": "INL"}
+UNIT_WORDS = {"us": "us", "ns": "ns", "mv": "mV", "uv": "uV", "ua": "uA", "na": "nA", "pct": "%", "mhz": "MHz",
+              "deg": "deg", "db": "dB", "v": "V", "pf": "pF", "v_per_us": "V/us"}
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 STATUS = re.compile(r"^(not measured|measured|met|missed)( on the schematic)?( \(stretch\))?$")
 PRINTED = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 PENDING_LINE = re.compile(r"^(\S+)\s+(.+)$")
+PAIR = re.compile(r"^(\w+?)_transistor_(\w+)$")
+WAIT_COUNT = re.compile(r"^\.param\s+(wait_bias|wait_gate)\s*=\s*\{\s*fast\s*\?\s*(\d+)\s*:\s*(\d+)\s*\}", re.M)
 
 
 class DatasheetError(Exception):
@@ -69,24 +84,11 @@ class Value:
         return re.split(r"[ ,]", self.where, maxsplit=1)[0]
 
 
-@dataclass
-class TableRow:
-    about: str
-    limit: str
-    worst: str
-    unit: str
-    where: str
-    status: str
-    stretch: bool
-
-
 # configuration
 
 def load_config(path, root):
     """The configuration with its included files, whose tables add up as signoff's do."""
-    path = Path(root) / path
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no such file")
+    path = existing(Path(root) / path)
     try:
         config = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
@@ -104,35 +106,10 @@ def load_config(path, root):
     return config
 
 
-def own_rows(path, root):
-    """Rows written in the configuration itself rather than in the locked limits that it includes."""
-    with open(Path(root) / path, "rb") as handle:
-        return {row["name"] for row in tomllib.load(handle).get("spec", [])}
-
-
-def corner_names(config):
-    names = [corner["name"] for corner in config.get("corner", [])]
-    if not names:
-        raise DatasheetError("the configuration has no corners")
-    return names
-
-
-def benches(config):
-    return {bench["name"]: bench for bench in config.get("bench", [])}
-
-
-def spec_rows(config):
-    return {row["name"]: row for row in config.get("spec", [])}
-
-
 def netlist_label(config, bench_name):
-    """What a bench simulates, from the configuration.
-
-    The values file says schematic whenever one cell of a bench has no layout, so the label is
-    built from the cells that have a layout key. A command bench with a cell is the model bench,
-    and one without is logic. Every deck bench simulates the whole buffer, so it holds every cell.
-    """
-    bench = benches(config).get(bench_name)
+    """What a bench simulates, from the cells with a layout key, since the values file says schematic
+    whenever one cell has none. Every deck bench holds every cell, and a command bench is the model or logic."""
+    bench = {bench["name"]: bench for bench in config.get("bench", [])}.get(bench_name)
     if bench is None:
         return "no bench yet"
     if "command" in bench:
@@ -144,11 +121,10 @@ def netlist_label(config, bench_name):
     drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
     extracted = [cell for cell in cells if cell in drawn]
     schematic = [cell for cell in cells if cell not in drawn]
-    if not extracted:
-        return "schematic"
-    if not schematic:
-        return "extracted"
-    return f"{join_words(extracted)} extracted, {join_words(schematic)} schematic"
+    parts = [f"{join_words(extracted)} extracted"] if extracted else []
+    if schematic:
+        parts.append(f"{join_words(schematic)} schematic")
+    return ", ".join(parts)
 
 
 def join_words(cells):
@@ -156,17 +132,17 @@ def join_words(cells):
     return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
 
 
-def row_bench(row):
-    return row["figure"].split(".", 1)[0]
-
-
 # sign-off outputs
 
-def read_values(path):
+def existing(path):
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path}: no such file")
-    with path.open(newline="") as handle:
+    return path
+
+
+def read_values(path):
+    with existing(path).open(newline="") as handle:
         lines = list(csv.reader(handle))
     if not lines or lines[0] != VALUES_HEADER:
         raise DatasheetError(f"{path}: the header is not {','.join(VALUES_HEADER)}")
@@ -184,10 +160,7 @@ def read_values(path):
 
 
 def read_table(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no such file")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    lines = [line for line in existing(path).read_text().splitlines() if line.strip()]
     if len(lines) < 2 or split_cells(lines[0]) != TABLE_HEADER:
         raise DatasheetError(f"{path}: the header is not the sign-off's table")
 
@@ -196,29 +169,24 @@ def read_table(path):
         cells = split_cells(line)
         if cells is None or len(cells) != len(TABLE_HEADER):
             raise DatasheetError(f"{path}: line {line_number} is not a row of {len(TABLE_HEADER)} cells")
-        about, limit, worst, unit, where, _, _, status = cells
+        about, status = cells[0], cells[-1]
         match = STATUS.match(status)
         if not match:
             raise DatasheetError(f"{path}: line {line_number} has an unknown status ({status!r})")
         if about in rows:
             raise DatasheetError(f"{path}: line {line_number} repeats the row {about!r}")
-        rows[about] = TableRow(about, limit, worst, unit, where, match.group(1), bool(match.group(3)))
+        rows[about] = (match.group(1), bool(match.group(3)))
     return rows
 
 
 def split_cells(line):
     line = line.strip()
-    if not (line.startswith("|") and line.endswith("|")):
-        return None
-    return [cell.strip() for cell in line[1:-1].split("|")]
+    return [cell.strip() for cell in line[1:-1].split("|")] if line[:1] == line[-1:] == "|" else None
 
 
 def read_report(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no such file")
     try:
-        report = json.loads(path.read_text())
+        report = json.loads(existing(path).read_text())
     except json.JSONDecodeError as error:
         raise DatasheetError(f"{path}: {error}") from None
     for key in ("verdict", "version", "not_run", "checks"):
@@ -228,11 +196,8 @@ def read_report(path):
 
 
 def read_pending(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no such file")
     pending = {}
-    for line_number, line in enumerate(path.read_text().splitlines(), start=1):
+    for line_number, line in enumerate(existing(path).read_text().splitlines(), start=1):
         if not line.strip():
             continue
         match = PENDING_LINE.match(line)
@@ -244,11 +209,8 @@ def read_pending(path):
 
 def read_printed(path):
     """Figures printed as name = number in an ngspice log, the last value of each name."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no such file")
     figures = {}
-    for line in path.read_text(errors="replace").splitlines():
+    for line in existing(path).read_text(errors="replace").splitlines():
         match = PRINTED.match(line.strip())
         if match:
             try:
@@ -262,19 +224,27 @@ def printed_figure(path, name):
     figures = read_printed(path)
     if name not in figures:
         raise DatasheetError(f"{path}: {name} is not printed")
-    value = figures[name]
-    if not math.isfinite(value):
-        raise DatasheetError(f"{path}: {name} is {value}")
-    return value
+    if not math.isfinite(figures[name]):
+        raise DatasheetError(f"{path}: {name} is {figures[name]}")
+    return figures[name]
+
+
+def read_wait_counts(deck):
+    """WAIT_BIAS and WAIT_GATE of each mode, from the wake deck that the sign-off ran."""
+    counts = {name: {"1": int(fast), "0": int(slow)} for name, fast, slow in WAIT_COUNT.findall(
+        existing(deck).read_text())}
+    if set(counts) != {"wait_bias", "wait_gate"}:
+        raise DatasheetError(f"{deck}: no wait_bias and wait_gate set by fast")
+    return counts
 
 
 def read_linearity(folder, corners):
-    """The linearity records that exist, by corner; None where a corner has none."""
+    """The linearity records that exist, by corner and mode; None where a run has none."""
     records = {}
-    for corner in corners:
-        path = Path(folder) / f"{corner}.json"
+    for corner, mode in [(corner, mode) for corner in corners for mode in MODES]:
+        path = Path(folder) / f"{corner}_{MODES[mode].replace(' ', '')}.json"
         if not path.exists():
-            records[corner] = None
+            records[corner, mode] = None
             continue
         try:
             record = json.loads(path.read_text())
@@ -283,33 +253,64 @@ def read_linearity(folder, corners):
         missing = [key for key in LINEARITY_KEYS if key not in record]
         if missing:
             raise DatasheetError(f"{path}: no {', '.join(missing)}")
-        if record["corner"] != corner:
-            raise DatasheetError(f"{path}: the record is for {record['corner']}")
+        if record["corner"] != corner or str(record["fast"]) != mode:
+            raise DatasheetError(f"{path}: the record is for {record['corner']} at fast = {record['fast']}")
         # A failed run has no figures, and its error is shown in their place.
         failed = record.get("error")
         if failed is not None and not isinstance(failed, str):
             raise DatasheetError(f"{path}: error is not text")
-        keys = ("levels", "seed", "wall_seconds") if failed else LINEARITY_KEYS[2:]
-        for key in keys:
-            if not isinstance(record[key], (int, float)) or isinstance(record[key], bool):
-                raise DatasheetError(f"{path}: {key} is not a number")
-        records[corner] = record
+        keys = ("window_us", "levels", "seed", "wall_seconds") if failed else LINEARITY_KEYS[4:] + ["window_us"]
+        wrong = [key for key in keys if type(record[key]) not in (int, float)]
+        if wrong:
+            raise DatasheetError(f"{path}: {wrong[0]} is not a number")
+        records[corner, mode] = record
     return records
 
 
-def read_columns(path, count):
-    try:
-        return measure.read_columns(path, count)
-    except measure.MeasureError as error:
-        raise DatasheetError(str(error)) from None
+def mode_runs(folder, corners):
+    """A bench's run folders by corner and mode, from a signoff sim at --at fast=0,1."""
+    runs = {}
+    for path in Path(folder).glob("*_fast_*"):
+        corner, _, fast = path.name.rpartition("_fast_")
+        if re.fullmatch(r"\d+(\.0*)?", fast):
+            runs[corner, str(int(float(fast)))] = path
+    missing = [f"{corner} fast={mode}" for corner in corners for mode in MODES if (corner, mode) not in runs]
+    if missing:
+        raise DatasheetError(f"{folder}: no run at {', '.join(missing)}")
+    return runs
 
+
+# places and numbers
 
 def run_folder(where):
     """A run's folder from its place in the values file (typical cload=10p temp=-40)."""
-    return re.sub(r"[ =]", "_", where)
+    return re.sub(r"[ =]", "_", where.split(",")[0].strip())
 
 
-# figures
+def conditions(where):
+    """The conditions of a place in the values file, typical fast=1 level=0.5 as {fast: 1, level: 0.5}.
+    What follows a comma, as in "typical fast=1, sigma of 30 samples", is a note and not a condition."""
+    place = where.split(",")[0]
+    return dict(token.partition("=")[::2] for token in place.split()[1:] if "=" in token)
+
+
+def mode_of(where):
+    """The settling mode of a place; a run that sets none is in the 2 us mode, the decks' default."""
+    return conditions(where).get("fast", "0")
+
+
+def place(where):
+    """typical cload=10p temp=-40 as typical, 10 pF, -40 C; a note after a comma is kept as it is."""
+    place, comma, note = where.partition(",")
+    corner, _, rest = place.partition(" ")
+    words = [corner]
+    for token in rest.split():
+        name, _, value = token.partition("=")
+        words.append(CONDITION_WORDS[name](value) if name in CONDITION_WORDS and value else token)
+    if comma:
+        words.append(note.strip())
+    return ", ".join(words)
+
 
 def margin(value, minimum=None, maximum=None):
     """Distance inside the limits, negative outside."""
@@ -352,18 +353,6 @@ def number(value):
     return f"{value:#.3g}".rstrip(".")
 
 
-def place(where):
-    """typical cload=10p temp=-40 as typical, 10 pF, -40 C."""
-    corner, _, rest = where.partition(" ")
-    if corner.endswith(","):
-        return where
-    words = [corner]
-    for token in rest.split():
-        name, _, value = token.partition("=")
-        words.append(CONDITION_WORDS[name](value) if name in CONDITION_WORDS and value else token)
-    return ", ".join(words)
-
-
 def limit_text(row):
     unit = f" {row['unit']}" if row.get("unit") else ""
     low, high = row.get("min"), row.get("max")
@@ -376,7 +365,11 @@ def limit_text(row):
     return "none"
 
 
-# sign-off run
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
 
 def signoff_command(config_path, report):
     """The command that left the report, from the checks that it ran."""
@@ -388,8 +381,104 @@ def signoff_command(config_path, report):
     return command
 
 
-def provenance(command, report):
-    return f"`{command}` (signoff {report['version']}, verdict {report['verdict']})"
+# the sign-off run
+
+class Signoff:
+    """The configuration and the outputs of its last run."""
+
+    def __init__(self, root, config_path, signoff_dir, pending_path):
+        self.root = Path(root)
+        self.config_path = config_path
+        self.config = load_config(config_path, root)
+        self.corners = [corner["name"] for corner in self.config.get("corner", [])]
+        if not self.corners:
+            raise DatasheetError("the configuration has no corners")
+        self.rows = {row["name"]: row for row in self.config.get("spec", [])}
+        # rows of the configuration itself, not of the locked limits that it includes
+        self.own = {row["name"] for row in tomllib.loads((self.root / config_path).read_text()).get("spec", [])}
+        self.name = Path(config_path).stem
+
+        folder = self.root / signoff_dir
+        self.report = read_report(folder / "report.json")
+        self.table = read_table(folder / "spec" / "table.md")
+        self.values = read_values(folder / "spec" / "values.csv")
+        self.spec_dir = folder / "spec"
+        self.command = signoff_command(config_path, self.report)
+        self.pending = read_pending(self.root / pending_path)
+        self.check_rows()
+
+    def check_rows(self):
+        abouts = {row.get("about", name) for name, row in self.rows.items()}
+        missing, stale = sorted(abouts - set(self.table)), sorted(set(self.table) - abouts)
+        if missing or stale:
+            raise DatasheetError("the sign-off's table does not match the configuration "
+                                 f"(missing {missing}, not configured {stale}); run the sign-off again")
+        for value in self.values:
+            if value.row not in self.rows:
+                raise DatasheetError(f"values.csv: {value.row} is no row of the configuration")
+
+    def row(self, name):
+        if name not in self.rows:
+            raise DatasheetError(f"the configuration has no {name} row")
+        return self.rows[name]
+
+    def bench_of(self, name):
+        return self.row(name)["figure"].split(".", 1)[0]
+
+    def label(self, bench):
+        return netlist_label(self.config, bench)
+
+    def entry(self, name):
+        return self.table[self.row(name).get("about", name)]
+
+    def values_of(self, name):
+        return [value for value in self.values if value.row == name]
+
+    def worst_of(self, name, values=None):
+        row = self.row(name)
+        return worst(self.values_of(name) if values is None else values, row.get("min"), row.get("max"))
+
+    def by_mode(self, name):
+        """The row's values by settling mode, in the order of MODES."""
+        groups = {}
+        for value in self.values_of(name):
+            groups.setdefault(mode_of(value.where), []).append(value)
+        return {mode: groups[mode] for mode in MODES if mode in groups}
+
+    def where(self, name, corner, **wanted):
+        """The place of the row's value at a corner under the given conditions."""
+        for value in self.values_of(name):
+            found = conditions(value.where)
+            if value.corner == corner and all(found.get(key) == str(item) for key, item in wanted.items()):
+                return value.where
+        raise DatasheetError(f"values.csv: {name} has no value at {corner} with {wanted}")
+
+    def run_dir(self, name, where):
+        return self.spec_dir / self.bench_of(name) / run_folder(where)
+
+    def status(self, name, values=None):
+        """The row's status, or that of the values of one mode where they are given."""
+        status, stretch = self.entry(name)
+        words = {"met": "met", "missed": "missed", "measured": "measured", "not measured": "not measured"}[status]
+        if values and status in ("met", "missed"):
+            row = self.rows[name]
+            picked = self.worst_of(name, values)
+            fails = math.isnan(picked.value) or margin(picked.value, row.get("min"), row.get("max")) < 0
+            words = "missed" if fails else "met"
+        if stretch:
+            words += " (stretch)"
+        key = f"{self.name}:spec:{name}"
+        if key in self.pending:
+            words += f", open: {self.pending[key]}"
+        return words
+
+    def typical(self, name, values):
+        values = [value for value in values if value.corner == "typical"]
+        return self.with_unit(name, self.worst_of(name, values).value) if values else ""
+
+    def with_unit(self, name, value):
+        unit = self.rows[name].get("unit")
+        return f"{number(value)} {unit}" if unit else number(value)
 
 
 # plots
@@ -408,473 +497,322 @@ def save(figure, path, source):
     plt.close(figure)
 
 
-def plot_settle(spec_dir, corners, path, source):
+def plot_settle(cases, path, source):
     figure, (response, error) = new_figure(2, [1, 1.3])
-    for corner in corners:
-        time, vout, vin = measure.read_settle(spec_dir / "settle" / corner / "settle.txt")
+    for folder, label in cases:
+        time, vout, vin = measure.read_settle(folder / "settle.txt")
         start = measure.step_instant(time, vin)
         settled = measure.settling_time(time, vout, vin)
         elapsed = (time - start) * 1e6
-        line, = response.plot(elapsed, vout, label=f"{corner}, {settled * 1e6:.2f} us")
+        line, = response.plot(elapsed, vout, label=f"{label}, {settled * 1e6:.2f} us")
         error.semilogy(elapsed, np.maximum(np.abs(vout - vout[-1]) * 1e3, 1e-4), color=line.get_color())
         error.axvline(settled * 1e6, color=line.get_color(), linestyle=":")
     response.plot(elapsed, vin, color="0.6", linewidth=0.8, label="VIN")
     error.axhline(BAND_MV, color="black", linestyle="--", linewidth=0.8, label=f"{BAND_MV} mV band")
-    response.set_ylabel("VOUT (V)")
+    response.set(ylabel="VOUT (V)", title="Settling of the 0.5 to 1.7 V step into 15 pF")
     response.legend(loc="lower right", fontsize=8)
-    error.set_ylabel("|VOUT - final| (mV)")
-    error.set_xlabel("time from the input step (us)")
-    error.set_xlim(-0.5, 5)
-    error.set_ylim(1e-3, 2e3)
+    error.set(ylabel="|VOUT - final| (mV)", xlabel="time from the input step (us)", xlim=(-0.5, 3), ylim=(1e-3, 2e3))
     error.legend(loc="upper right", fontsize=8)
-    response.set_title("Settling of the 0.5 to 1.7 V step into 15 pF")
     save(figure, path, source)
 
 
-def plot_loop(spec_dir, cases, path, source):
+def plot_loop(cases, path, source):
+    """Each case is a mode, a colour index, a run folder and a label."""
     figure, (gain, phase) = new_figure(2)
-    for folder, label in cases:
-        frequency, gain_db, frequency_phase, phase_deg = read_columns(spec_dir / "loop" / folder / "loop.txt", 4)
+    for mode, colour, folder, label in cases:
+        frequency, gain_db, frequency_phase, phase_deg = measure.read_columns(folder / "loop.txt", 4)
         if not np.allclose(frequency, frequency_phase):
             raise DatasheetError(f"{folder}/loop.txt: the frequency columns differ")
         phase_deg = phase_deg - 360 * np.round(phase_deg[0] / 360)
-        line, = gain.semilogx(frequency, gain_db, label=label)
-        phase.semilogx(frequency, phase_deg, color=line.get_color())
+        style = {"color": f"C{colour}", "linestyle": MODE_LINES[mode]}
+        gain.semilogx(frequency, gain_db, label=label, **style)
+        phase.semilogx(frequency, phase_deg, **style)
     gain.axhline(0, color="black", linewidth=0.8)
     phase.axhline(-180, color="black", linewidth=0.8)
-    gain.set_ylabel("loop gain (dB)")
-    gain.set_ylim(-60, 100)
-    gain.legend(loc="lower left", fontsize=8)
-    phase.set_ylabel("loop phase (deg)")
-    phase.set_ylim(-270, 10)
-    phase.set_xlabel("frequency (Hz)")
-    gain.set_title("Loop gain, broken at the inverting input")
+    gain.set(ylabel="loop gain (dB)", ylim=(-60, 100), title="Loop gain, broken at the inverting input")
+    gain.legend(loc="lower left", fontsize=7)
+    phase.set(ylabel="loop phase (deg)", ylim=(-270, 10), xlabel="frequency (Hz)")
     save(figure, path, source)
 
 
-def plot_inl(spec_dir, corners, path, source):
+def plot_lines(curves, path, source, log_x=False, **labels):
+    """Each curve is x, y, a colour index, a mode and a label."""
     figure, (axis,) = new_figure()
-    for corner in corners:
-        vin, vout = read_columns(spec_dir / "inl" / corner / "inl.txt", 2)
-        try:
-            residual = measure.inl_residual(vin, vout)
-        except measure.MeasureError as error:
-            raise DatasheetError(f"inl {corner}: {error}") from None
-        axis.plot(vin, residual * 1e6, label=f"{corner}, {np.max(np.abs(residual)) * 1e3:.3g} mV")
-    axis.axhline(0, color="black", linewidth=0.8)
-    axis.set_xlabel("VIN (V)")
-    axis.set_ylabel("VOUT from the best-fit line (uV)")
-    axis.legend(fontsize=8)
-    axis.set_title("INL of the DC sweep from 0.5 to 1.7 V")
+    for x, y, colour, mode, label in curves:
+        (axis.semilogx if log_x else axis.plot)(x, y, color=f"C{colour}", linestyle=MODE_LINES[mode], label=label)
+    axis.set(**labels)
+    axis.legend(fontsize=7, ncol=2)
     save(figure, path, source)
 
 
-def plot_wake(wake_file, timing, path, source):
-    time, pd, bias_en, gate_en, rdy, outa, vout, band_error = read_columns(wake_file, 8)
-    time = time * 1e6
-    vddd = max(np.max(pd), 1e-3)
-    figure, (logic, analog, error) = new_figure(3, [1, 1.2, 1.2])
-    for offset, (name, signal) in enumerate([("RDY", rdy), ("GATE_EN", gate_en), ("BIAS_EN", bias_en), ("PD", pd)]):
-        logic.plot(time, offset * 1.5 + signal / vddd, linewidth=1)
+def plot_wake(timing, path, source):
+    figure, (logic, analog, error) = new_figure(3, [1.2, 1.2, 1.2])
+    signals = ["PD", "BIAS_EN", "GATE_EN", "RDY"]
+    for mode in MODES:
+        figures = timing["typical", mode]
+        columns = measure.read_columns(figures["folder"] / "wake.txt", 8)
+        time, traces, outa, vout, band_error = columns[0] * 1e6, columns[1:5], columns[5], columns[6], columns[7]
+        vddd = max(np.max(traces[0]), 1e-3)
+        style = {"color": f"C{int(mode)}", "linestyle": MODE_LINES[mode], "linewidth": 1}
+        for offset, signal in enumerate(traces[::-1]):
+            logic.plot(time, offset * 1.5 + signal / vddd, **style)
+        analog.plot(time, outa, alpha=0.4, label=f"OUTA, {MODES[mode]} mode", **style)
+        analog.plot(time, vout, label=f"VOUT, {MODES[mode]} mode", **style)
+        error.semilogy(time, np.maximum(band_error * 1e3, 1e-4), **style)
+        error.axvline(figures["ready_us"], color="0.5", linestyle=":")
+        error.text(figures["ready_us"] + 0.1, 0.01 * 10 ** (2 * int(mode)),
+                   f"{MODES[mode]} mode, {figures['ready_us'] - figures['band_us']:.2f} us in band before RDY",
+                   ha="left", fontsize=7, color=style["color"])
+    for offset, name in enumerate(signals[::-1]):
         logic.text(-0.1, offset * 1.5 + 0.3, name, fontsize=7, ha="right")
-    logic.set_yticks([])
-    analog.plot(time, outa, label="OUTA")
-    analog.plot(time, vout, label="VOUT")
-    analog.set_ylabel("V")
-    analog.legend(loc="lower right", fontsize=8)
-    error.semilogy(time, np.maximum(band_error * 1e3, 1e-4), color="tab:green")
+    logic.set(yticks=[], title="Wake-up at typical into 15 pF from 0 V, VIN at 1.7 V")
+    analog.set(ylabel="V")
+    analog.legend(loc="lower right", fontsize=7, ncol=2)
     error.axhline(BAND_MV, color="black", linestyle="--", linewidth=0.8)
-    error.set_ylim(1e-3, 3e3)
-    error.set_ylabel("|VOUT - final| (mV)")
-    for axis in (logic, analog, error):
-        axis.axvline(timing["ready_us"], color="0.5", linestyle=":")
-    error.annotate("", xy=(timing["ready_us"], 0.03), xytext=(timing["band_us"], 0.03),
-                   arrowprops={"arrowstyle": "<->", "color": "black"})
-    error.text(timing["ready_us"] + 0.1, 0.01,
-               f"{timing['ready_us'] - timing['band_us']:.2f} us in band before RDY", ha="left", fontsize=8)
-    error.set_xlabel("time (us)")
-    error.set_xlim(0, timing["ready_us"] + 2.5)
-    logic.set_title("Wake-up into 15 pF at 0 V with VIN at 1.7 V")
+    error.set(ylim=(1e-3, 3e3), ylabel="|VOUT - final| (mV)", xlabel="time (us)",
+              xlim=(0, max(timing["typical", mode]["ready_us"] for mode in MODES) + 3))
     save(figure, path, source)
 
 
-def plot_psrr(bench_spec_dir, corners, path, source):
-    figure, (axis,) = new_figure()
-    for corner in corners:
-        frequency, rejection = read_columns(bench_spec_dir / "psrr" / corner / "psrr.txt", 2)
-        axis.semilogx(frequency, rejection, label=corner)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("VDDA to VOUT rejection (dB)")
-    axis.legend(fontsize=8)
-    axis.set_title("Supply rejection, follower at 1.1 V into 15 pF")
-    save(figure, path, source)
+# sections
+
+def performance_section(signoff):
+    """One line for each row and settling mode; the logic rows have no mode."""
+    rows = []
+    for name, row in signoff.rows.items():
+        about = row.get("about", name)
+        if name in signoff.own and "our own row" not in about:
+            about += " (our own row)"
+        label = signoff.label(signoff.bench_of(name))
+        groups = signoff.by_mode(name) if signoff.entry(name)[0] != "not measured" else {}
+        if not groups:
+            rows.append([about, "", limit_text(row), "", "", "", label, signoff.status(name)])
+        for mode, values in groups.items():
+            picked = signoff.worst_of(name, values)
+            named = any("fast" in conditions(value.where) for value in values)
+            rows.append([about, MODES[mode] if named else "", limit_text(row),
+                         signoff.typical(name, values), signoff.with_unit(name, picked.value), place(picked.where),
+                         label, signoff.status(name, values)])
+    header = ["Row", "Mode", "Limit", "Typical", "Worst", "At", "Netlist", "Status"]
+    return {"performance_table": table(header, rows)}
+
+
+def corner_section(signoff):
+    rows = [[corner["name"], corner["process"], f"{corner['vdd']:.1f} V",
+             f"{corner.get('params', {}).get('vddd', 0):g} V", f"{corner['temp']:g} C"]
+            for corner in signoff.config["corner"]]
+    return {"corner_table": table(["Corner", "Process", "VDDA", "VDDD", "Temperature"], rows)}
+
+
+def current_section(signoff):
+    header = ["Corner"] + [f"{state}, {MODES[mode]} mode" for state in ("Active", "Power-down") for mode in MODES]
+    rows = []
+    for corner in signoff.corners:
+        cells = [corner]
+        for figure, unit in (("active_ua", "uA"), ("powerdown_na", "nA")):
+            for mode in MODES:
+                where = signoff.where(SLEEP_ROW, corner, fast=mode, level=CURRENT_LEVEL)
+                cells.append(f"{number(printed_figure(signoff.run_dir(SLEEP_ROW, where) / 'run.log', figure))} {unit}")
+        rows.append(cells)
+    return {"current_table": table(header, rows), "current_level": CURRENT_LEVEL}
+
+
+def settle_section(signoff, doc_dir):
+    cases, worst_corners = [], []
+    for mode, name in SETTLE_ROWS.items():
+        worst_where = signoff.worst_of(name).where
+        worst_corners.append(f"{worst_where.split()[0]} in the {MODES[mode]} mode")
+        for where in dict.fromkeys([signoff.where(name, "typical"), worst_where]):
+            cases.append((signoff.run_dir(name, where), place(where)))
+    plot_settle(cases, doc_dir / "datasheet_settle.png", f"{signoff.command}, {signoff.label('settle')}")
+    return {"settle_worst": " and ".join(worst_corners)}
+
+
+def draw_loop(signoff, doc_dir):
+    margins = {value.where: value.value for name in ("phase_margin", "phase_margin_open")
+               for value in signoff.values_of(name)}
+    cases = []
+    for mode in MODES:
+        wheres = [signoff.where("phase_margin", "typical", cload="15p", temp=-40, fast=mode),
+                  signoff.where("phase_margin_open", "typical", temp=-40, fast=mode),
+                  signoff.worst_of("phase_margin_open", signoff.by_mode("phase_margin_open")[mode]).where]
+        for colour, where in enumerate(dict.fromkeys(wheres)):
+            cases.append((mode, colour, signoff.run_dir("phase_margin", where),
+                          f"{place(where)}, {margins[where]:.1f} deg margin"))
+    plot_loop(cases, doc_dir / "datasheet_loop.png", f"{signoff.command}, {signoff.label('loop')}")
+
+
+def draw_inl(signoff, doc_dir):
+    curves = []
+    for colour, corner in enumerate(signoff.corners):
+        for mode in MODES:
+            folder = signoff.run_dir("inl", signoff.where("inl", corner, fast=mode))
+            vin, vout = measure.read_columns(folder / "inl.txt", 2)
+            residual = measure.inl_residual(vin, vout)
+            label = f"{corner}, {MODES[mode]}, {np.max(np.abs(residual)) * 1e3:.3g} mV"
+            curves.append((vin, residual * 1e6, colour, mode, label))
+    plot_lines(curves, doc_dir / "datasheet_inl.png", f"{signoff.command}, {signoff.label('inl')}", xlabel="VIN (V)",
+               ylabel="VOUT from the best-fit line (uV)", title="INL of the DC sweep from 0.5 to 1.7 V")
+
+
+def linearity_section(records):
+    if all(record is None for record in records.values()):
+        return {"linearity_table": "It was not run for this datasheet, so it has no figures here."}
+    rows = []
+    for (corner, mode), record in records.items():
+        if record is None:
+            rows.append([corner, MODES[mode], "not run"] + [""] * 7)
+            continue
+        if record.get("error"):
+            figures = [f"failed: {record['error']}", ""]
+        else:
+            figures = [f"{number(record[key])} mV" for key in ("sampled_inl_mv", "worst_step_error_mv")]
+        rows.append([corner, MODES[mode], f"{record['window_us']:g} us", record["levels"], record["seed"], *figures,
+                     f"{record['wall_seconds']:.0f} s", f"`{record['command']}`", "model"])
+    header = ["Corner", "Mode", "Window", "Levels", "Seed", "Sampled INL", "Worst step error", "Run time", "Command",
+              "Netlist"]
+    return {"linearity_table": table(header, rows)}
+
+
+def wake_timing(signoff):
+    """The wake bench's events by corner and mode, from the runs of the wake row."""
+    timing = {}
+    for corner in signoff.corners:
+        for mode in MODES:
+            folder = signoff.run_dir("wake_time", signoff.where("wake_time", corner, fast=mode))
+            figures = {name: printed_figure(folder / "run.log", name) for name in WAKE_FIGURES}
+            figures["band_us"] = figures["ready_us"] - figures["in_band_before_rdy_us"]
+            figures["folder"] = folder
+            timing[corner, mode] = figures
+    return timing
+
+
+def wake_section(signoff, doc_dir):
+    timing = wake_timing(signoff)
+    counts = read_wait_counts(timing["typical", "0"]["folder"] / "run.sp")
+    typical = {mode: timing["typical", mode] for mode in MODES}
+    waits = [[MODES[mode], f"{counts['wait_bias'][mode]} ({figures['gate_en_us'] - figures['bias_en_us']:.2f} us)",
+              f"{counts['wait_gate'][mode]} ({figures['ready_us'] - figures['gate_en_us']:.2f} us)"]
+             for mode, figures in typical.items()]
+
+    events = [("BIAS_EN rises", "bias_en_us"), ("bias lines up (VBNC at 95%)", "bias_lines_up_us"),
+              ("GATE_EN rises", "gate_en_us"), (f"load within {BAND_MV} mV of final", "band_us"),
+              ("RDY rises", "ready_us")]
+    event_rows = [[event] + [f"{figures[key] - figures['pd_low_us']:.2f} us" for figures in typical.values()]
+                  for event, key in events]
+    corner_rows = [[corner, MODES[mode], f"{figures['ready_us'] - figures['pd_low_us']:.2f} us",
+                    f"{figures['in_band_before_rdy_us']:.2f} us"]
+                   for (corner, mode), figures in timing.items()]
+
+    plot_wake(timing, doc_dir / "datasheet_wake.png", f"{signoff.command}, typical, {signoff.label('wake')}")
+    return {
+        "wait_table": table(["Mode", "WAIT_BIAS", "WAIT_GATE"], waits),
+        "event_table": table(["Event at typical"] + [f"{MODES[mode]} mode" for mode in MODES], event_rows),
+        "wake_table": table(["Corner", "Mode", "PD low to RDY", "In band before RDY"], corner_rows),
+    }
+
+
+def psrr_section(signoff, bench_dir, bench_command, doc_dir):
+    runs = mode_runs(bench_dir / "psrr", signoff.corners)
+    rows = [[corner, MODES[mode]] + [f"{number(printed_figure(runs[corner, mode] / 'run.log', name))} dB"
+                                     for name in PSRR_FIGURES]
+            for corner in signoff.corners for mode in MODES]
+    curves = [(*measure.read_columns(runs[corner, mode] / "psrr.txt", 2), colour, mode, f"{corner}, {MODES[mode]}")
+              for colour, corner in enumerate(signoff.corners) for mode in MODES]
+    plot_lines(curves, doc_dir / "datasheet_psrr.png", f"{bench_command}, {signoff.label('psrr')}", log_x=True,
+               xlabel="frequency (Hz)", ylabel="VDDA to VOUT rejection (dB)",
+               title="Supply rejection, follower at 1.1 V into 15 pF")
+    return {"psrr_table": table(["Corner", "Mode", "1 kHz", "100 kHz", "1 MHz"], rows), "bench_command": bench_command}
+
+
+def sleep_section(signoff):
+    steps = {(value.corner, mode_of(value.where), conditions(value.where).get("level")): value.value
+             for value in signoff.values_of(SLEEP_ROW)}
+    if not steps:
+        raise DatasheetError(f"values.csv has no value of {SLEEP_ROW}")
+    levels = sorted({level for _, _, level in steps}, key=float)
+    columns = [(mode, level) for mode in MODES for level in levels]
+    rows = [[corner] + ["" if (corner, *column) not in steps else f"{number(steps[corner, *column])} mV"
+                        for column in columns] for corner in signoff.corners]
+    header = ["Corner"] + [f"{MODES[mode]} mode, {level} V" for mode, level in columns]
+    largest = steps[largest_magnitude(steps)]
+    warning = ""
+    if abs(largest) > BAND_MV:
+        warning = (f"The step reaches {number(largest)} mV, more than the {BAND_MV} mV band, so PD should rise only "
+                   "after the array has opened its own sampling switches.")
+    return {"sleep_table": table(header, rows), "sleep_warning": warning}
+
+
+def model_pairs(signoff):
+    """Figures that the model bench printed on the transistors and on the model, as
+    {(stem, unit): {mode: {corner: (transistors, model)}}}, and whether the bench ran at all."""
+    wheres = [value.where for name in signoff.rows if signoff.bench_of(name) == "model"
+              for value in signoff.values_of(name)]
+    pairs = {}
+    for where in dict.fromkeys(wheres):
+        figures = read_printed(signoff.spec_dir / "model" / run_folder(where) / "command.log")
+        for match in filter(None, map(PAIR.match, figures)):
+            model = f"{match.group(1)}_model_{match.group(2)}"
+            if model in figures:
+                runs = pairs.setdefault(match.groups(), {}).setdefault(mode_of(where), {})
+                runs[where.split()[0]] = (figures[match.group(0)], figures[model])
+    return pairs, bool(wheres)
+
+
+def model_section(signoff):
+    pairs, ran = model_pairs(signoff)
+    if not pairs:
+        return {"model_table": "The model bench printed no such pair in this sign-off." if ran else
+                               "The model bench did not run in this sign-off."}
+    rows = []
+    for (stem, unit), modes in pairs.items():
+        unit = UNIT_WORDS.get(unit, unit)
+        for mode, corners in modes.items():
+            gaps = {corner: (model - transistors) / abs(transistors) * 100 if transistors else math.inf
+                    for corner, (transistors, model) in corners.items()}
+            largest = largest_magnitude(gaps)
+            typical = [f"{number(figure)} {unit}" for figure in corners.get("typical", ())] or ["", ""]
+            rows.append([PAIR_WORDS.get(stem, stem.replace("_", " ")), MODES[mode], *typical,
+                         f"{gaps[largest]:+.2f} %", largest])
+    header = ["Figure", "Mode", "Transistors at typical", "Model at typical", "Largest difference", "At"]
+    source = f"Figures of the model bench (`{signoff.command}`, {signoff.label('settle')} against the model)."
+    return {"model_table": f"{table(header, rows)}\n\n{source}"}
 
 
 # document
 
-class Datasheet:
-    def __init__(self, root, config_path, signoff_dir, bench_runs, bench_command, linearity_dir, pending_path,
-                 doc_dir):
-        self.root = Path(root)
-        self.config_path = config_path
-        self.config = load_config(config_path, root)
-        self.corners = corner_names(self.config)
-        self.rows = spec_rows(self.config)
-        self.own = own_rows(config_path, root)
-        self.name = Path(config_path).stem
+def fill(template_path, fields):
+    template = string.Template(existing(template_path).read_text())
+    names = set(template.get_identifiers())
+    if not template.is_valid() or names != set(fields):
+        raise DatasheetError(f"{template_path}: the placeholders {sorted(names ^ set(fields))} do not match the "
+                             "generator")
+    return re.sub(r"\n{3,}", "\n\n", template.substitute(fields))
 
-        signoff_dir = self.root / signoff_dir
-        self.report = read_report(signoff_dir / "report.json")
-        self.table = read_table(signoff_dir / "spec" / "table.md")
-        self.values = read_values(signoff_dir / "spec" / "values.csv")
-        self.spec_dir = signoff_dir / "spec"
-        self.command = signoff_command(config_path, self.report)
-        self.source = provenance(self.command, self.report)
 
-        self.bench_dir = self.root / bench_runs / "spec"
-        self.bench_command = bench_command
-        self.linearity = read_linearity(self.root / linearity_dir, LINEARITY_CORNERS)
-        self.pending = read_pending(self.root / pending_path)
-        self.doc_dir = self.root / doc_dir
-        self.check_rows()
-
-    def check_rows(self):
-        abouts = {row.get("about", name): name for name, row in self.rows.items()}
-        missing = sorted(set(abouts) - set(self.table))
-        stale = sorted(set(self.table) - set(abouts))
-        if missing or stale:
-            raise DatasheetError("the sign-off's table does not match the configuration "
-                                 f"(missing {missing}, not configured {stale}); run the sign-off again")
-        known = set(self.rows)
-        for value in self.values:
-            if value.row not in known:
-                raise DatasheetError(f"values.csv: {value.row} is no row of the configuration")
-
-    def row_values(self, name):
-        return [value for value in self.values if value.row == name]
-
-    def row_label(self, name):
-        return netlist_label(self.config, row_bench(self.rows[name]))
-
-    def table_row(self, name):
-        row = self.rows[name]
-        return self.table[row.get("about", name)]
-
-    def status(self, name):
-        entry = self.table_row(name)
-        words = {"met": "met", "missed": "missed", "measured": "measured", "not measured": "not run"}[entry.status]
-        if entry.stretch:
-            words += " (stretch)"
-        key = f"{self.name}:spec:{name}"
-        if key in self.pending:
-            words += f", open: {self.pending[key]}"
-        return words
-
-    def typical(self, name):
-        row = self.rows[name]
-        values = [value for value in self.row_values(name) if value.corner == "typical"]
-        if not values:
-            return ""
-        unit = f" {row['unit']}" if row.get("unit") else ""
-        return number(worst(values, row.get("min"), row.get("max")).value) + unit
-
-    def worst_text(self, entry):
-        try:
-            value = float(entry.worst)
-        except ValueError:
-            raise DatasheetError(f"table.md: the worst value of {entry.about!r} is not a number") from None
-        return f"{number(value)} {entry.unit}".strip()
-
-    def bench_label(self, bench):
-        return netlist_label(self.config, bench)
-
-    def caption(self, what, command, label):
-        return f"{what} ({command}, {label})."
-
-    # sections
-
-    def performance(self):
-        lines = ["| Row | Limit | Typical | Worst | At | Netlist | Status |", "|---|---|---|---|---|---|---|"]
-        for name, row in self.rows.items():
-            entry = self.table_row(name)
-            measured = entry.status != "not measured"
-            about = row.get("about", name) + (" (our own row)" if name in self.own else "")
-            lines.append("| " + " | ".join([
-                about,
-                limit_text(row),
-                self.typical(name) if measured else "",
-                self.worst_text(entry) if measured else "",
-                place(entry.where) if measured else "",
-                self.row_label(name),
-                self.status(name),
-            ]) + " |")
-        return lines
-
-    def corner_table(self):
-        lines = ["| Corner | Process | VDDA | VDDD | Temperature |", "|---|---|---|---|---|"]
-        for corner in self.config["corner"]:
-            vddd = corner.get("params", {}).get("vddd", "")
-            lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:.1f} V | {vddd:g} V | "
-                         f"{corner['temp']:g} C |")
-        return lines
-
-    def wake_timing(self):
-        timing = {}
-        for corner in self.corners:
-            log = self.spec_dir / "wake" / corner / "run.log"
-            figures = {name: printed_figure(log, name) for name in WAKE_FIGURES}
-            figures["band_us"] = figures["ready_us"] - figures["in_band_before_rdy_us"]
-            timing[corner] = figures
-        return timing
-
-    def psrr(self):
-        figures = {}
-        for corner in self.corners:
-            log = self.bench_dir / "psrr" / corner / "run.log"
-            figures[corner] = [printed_figure(log, name) for name in PSRR_FIGURES]
-        return figures
-
-    def sleep_steps(self):
-        return {corner: printed_figure(self.bench_dir / "supply" / corner / "run.log", "sleep_step_mv")
-                for corner in self.corners}
-
-    def write(self):
-        layout = self.doc_dir / LAYOUT_PNG
-        if not layout.is_file():
-            raise DatasheetError(f"{layout}: no such file (make layout-png)")
-        transistors = self.bench_label("settle")
-        bench_command = f"`{self.bench_command}`"
-        timing = self.wake_timing()
-        psrr = self.psrr()
-        sleep_steps = self.sleep_steps()
-
-        # plots
-        self.settle_worst = self.table_row("settle").where.split()[0]
-        settle_corners = ["typical"] + ([self.settle_worst] if self.settle_worst != "typical" else [])
-        plot_settle(self.spec_dir, settle_corners, self.doc_dir / "datasheet_settle.png",
-                    f"{self.command}, {transistors}")
-
-        loop_values = self.row_values("phase_margin") + self.row_values("phase_margin_open")
-        margins = {value.where: value.value for value in loop_values}
-        open_worst = self.table_row("phase_margin_open").where
-        loop_cases = []
-        for where in ["typical cload=15p temp=-40", "typical gate=0 temp=-40", open_worst]:
-            if where in margins and where not in [case[2] for case in loop_cases]:
-                loop_cases.append((run_folder(where), f"{place(where)}, {margins[where]:.1f} deg margin", where))
-        if not loop_cases:
-            raise DatasheetError("values.csv holds none of the phase margins that the loop plot shows")
-        plot_loop(self.spec_dir, [case[:2] for case in loop_cases], self.doc_dir / "datasheet_loop.png",
-                  f"{self.command}, {transistors}")
-
-        plot_inl(self.spec_dir, self.corners, self.doc_dir / "datasheet_inl.png", f"{self.command}, {transistors}")
-
-        plot_wake(self.spec_dir / "wake" / "typical" / "wake.txt", timing["typical"],
-                  self.doc_dir / "datasheet_wake.png", f"{self.command}, typical, {transistors}")
-
-        plot_psrr(self.bench_dir, self.corners, self.doc_dir / "datasheet_psrr.png",
-                  f"{self.bench_command}, {self.bench_label('psrr')}")
-
-        text = self.text(transistors, bench_command, timing, psrr, sleep_steps)
-        (self.doc_dir / "datasheet.md").write_text("\n".join(text) + "\n")
-
-    def text(self, transistors, bench_command, timing, psrr, sleep_steps):
-        typical = timing["typical"]
-        lines = [
-            f"<!-- Generated by {GENERATOR} from the last sign-off of {self.config_path}. "
-            "Edit the generator, not this file. -->",
-            "",
-            "# kadwakebuffer datasheet",
-            "",
-            "kadwakebuffer is a power-gated input buffer for the SAR converter of a 3.3 V microcontroller on IHP "
-            "SG13G2. A PMOS-input folded-cascode OTA runs as a unity-gain follower and drives the 15 pF sampling "
-            "array through a transmission gate. Between conversions every branch is off, the reference included. "
-            "A small sequencer on the 1.2 V logic supply wakes the buffer: it enables the bias, closes the gate "
-            "after WAIT_BIAS clock cycles and raises RDY after another WAIT_GATE cycles.",
-            "",
-            f"Unless a figure says otherwise, the figures come from {self.source}. Each figure names its netlist, "
-            f"which for the transistor benches is \"{transistors}\". An extracted cell carries the capacitance of "
-            "its layout, and the schematics carry estimated wire loads.",
-            "",
-            "## Pins",
-            "",
-            "| Pin | Direction | Domain | Function |",
-            "|---|---|---|---|",
-            "| VDDA | supply | 3.0 to 3.6 V | analog supply |",
-            "| VDDD | supply | 1.08 to 1.32 V | input side of the level shifters |",
-            "| VSS | ground | | the one ground, shared with the logic |",
-            "| IBIAS | input | VDDA | 5 uA reference current, sunk into the bias diode |",
-            "| VIN | input | 0.5 to 1.7 V | non-inverting input |",
-            "| VOUT | output | 0.5 to 1.7 V | to the sampling array |",
-            "| BIAS_EN | input | VDDD | high turns the bias and the OTA on |",
-            "| GATE_EN | input | VDDD | high closes the output gate |",
-            "",
-            "The sequencer sits in the 1.2 V logic and drives BIAS_EN and GATE_EN.",
-            "",
-            "| Sequencer pin | Direction | Function |",
-            "|---|---|---|",
-            "| CLK | input | clock, up to 50 MHz |",
-            "| RST_N | input | asynchronous reset, active low |",
-            "| PD | input | power-down request, asynchronous, active high |",
-            "| WAIT_BIAS[7:0], WAIT_GATE[7:0] | input | static cycle counts, a count of 0 waits one cycle |",
-            "| BIAS_EN, GATE_EN, RDY | output | registered, low in reset and power-down |",
-            "",
-            "## Operating conditions",
-            "",
-            "| Quantity | Range |",
-            "|---|---|",
-            "| VDDA | 3.0 to 3.6 V |",
-            "| VDDD | 1.08 to 1.32 V |",
-            "| Temperature | -40 to 105 C |",
-            "| IBIAS | 5 uA |",
-            "| VIN and VOUT | 0.5 to 1.7 V |",
-            "| Load on VOUT | 10 to 15 pF |",
-            "",
-            "The sign-off runs these corners:",
-            "",
-            *self.corner_table(),
-            "",
-            "## Performance",
-            "",
-            "Each row is the specification's unless it says otherwise. The typical value is the worst at the "
-            "typical corner where a row has several conditions, and the worst value covers every corner and "
-            "condition that the row names. A row marked open stands on the sign-off's pending list, with its "
-            "reason, and a stretch row gates nothing.",
-            "",
-            *self.performance(),
-            "",
-            "## Settling",
-            "",
-            "![settling](datasheet_settle.png)",
-            "",
-            self.caption("The 0.5 to 1.7 V step into 15 pF through the gate, at typical and at the worst corner "
-                         f"({self.settle_worst})", f"`{self.command}`", transistors),
-            "",
-            "## Loop gain",
-            "",
-            "The feedback is taken at OUTA, ahead of the gate, and the 2 pF MIM on OUTA keeps the loop stable "
-            "with the gate open. Cold is the worst temperature for the open gate, because the crossover is "
-            "highest there.",
-            "",
-            "![loop gain and phase](datasheet_loop.png)",
-            "",
-            self.caption("Loop gain and phase with the gate closed into 15 pF and with the gate open",
-                         f"`{self.command}`", transistors),
-            "",
-            "## Linearity",
-            "",
-            "![INL](datasheet_inl.png)",
-            "",
-            self.caption("VOUT against its best-fit line over the DC sweep, at every corner", f"`{self.command}`",
-                         transistors),
-            "",
-            *self.linearity_text(),
-            "",
-            "## Wake-up",
-            "",
-            *self.wake_text(timing, typical),
-            "",
-            "![wake-up](datasheet_wake.png)",
-            "",
-            self.caption("Wake-up at typical, with the load's distance from its final value", f"`{self.command}`",
-                         transistors),
-            "",
-            "## Supply rejection",
-            "",
-            "A small-signal source on VDDA is compared with VOUT while the buffer follows 1.1 V through the gate "
-            "into 15 pF. The bench reference and VDDD stay quiet, so the figure is the buffer's own rejection.",
-            "",
-            "| Corner | 1 kHz | 100 kHz | 1 MHz |",
-            "|---|---|---|---|",
-            *[f"| {corner} | " + " | ".join(f"{number(value)} dB" for value in psrr[corner]) + " |"
-              for corner in self.corners],
-            "",
-            "![supply rejection](datasheet_psrr.png)",
-            "",
-            self.caption("Rejection of VDDA ripple at VOUT", bench_command, self.bench_label("psrr")),
-            "",
-            "## Sleep entry",
-            "",
-            *self.sleep_text(sleep_steps, bench_command),
-            "",
-            "## Layout",
-            "",
-            f"![core layout]({LAYOUT_PNG})",
-            "",
-            "The drawn core holds the OTA, its 2 pF MIM and the bias generator (`make layout-png` from "
-            "`build/layout/core.gds`).",
-        ]
-        return lines
-
-    def sleep_text(self, sleep_steps, bench_command):
-        largest = sleep_steps[largest_magnitude(sleep_steps)]
-        lines = [
-            "PD opens the gate and turns the bias off on one edge, and the gate's off state releases the clamp "
-            "on OUTA. The table gives the step that this leaves on 15 pF held at 1.7 V, from 0.1 us before "
-            "both enables fall to 3.9 us after.",
-            "",
-            "| Corner | Step on the load |",
-            "|---|---|",
-            *[f"| {corner} | {number(sleep_steps[corner])} mV |" for corner in self.corners],
-            "",
-            self.caption("Sleep entry with the load held at 1.7 V", bench_command, self.bench_label("supply")),
-        ]
-        if abs(largest) > BAND_MV:
-            lines += ["", f"The step reaches {number(largest)} mV, more than the {BAND_MV} mV band, so PD should "
-                      "rise only after the array has opened its own sampling switches."]
-        return lines
-
-    def wake_text(self, timing, typical):
-        pd = typical["pd_low_us"]
-        lines = [
-            "After PD falls, the sequencer passes the release through two flops, holds BIAS_EN for WAIT_BIAS "
-            "cycles and then GATE_EN for WAIT_GATE cycles before RDY. The benches run a 10 MHz clock with "
-            "WAIT_BIAS of 25 and WAIT_GATE of 35 (2.5 us and 3.5 us), and at another clock frequency the counts "
-            "should keep at least these times. The load starts at 0 V and VIN is at 1.7 V, so the gate shares "
-            "the charge of OUTA with the array and the OTA then slews up.",
-            "",
-            "| Event at typical | Time after PD falls |",
-            "|---|---|",
-            f"| BIAS_EN rises | {typical['bias_en_us'] - pd:.2f} us |",
-            f"| bias lines up (VBNC at 95%) | {typical['bias_lines_up_us'] - pd:.2f} us |",
-            f"| GATE_EN rises | {typical['gate_en_us'] - pd:.2f} us |",
-            f"| load within {BAND_MV} mV of final | {typical['band_us'] - pd:.2f} us |",
-            f"| RDY rises | {typical['ready_us'] - pd:.2f} us |",
-            "",
-            f"The time that the load spends within {BAND_MV} mV of its final value before RDY is the margin in "
-            "WAIT_GATE. A negative time would mean that RDY rose before the load was in the band.",
-            "",
-            "| Corner | PD low to RDY | In band before RDY |",
-            "|---|---|---|",
-        ]
-        for corner in self.corners:
-            figures = timing[corner]
-            lines.append(f"| {corner} | {figures['ready_us'] - figures['pd_low_us']:.2f} us | "
-                         f"{figures['in_band_before_rdy_us']:.2f} us |")
-        return lines
-
-    def linearity_text(self):
-        if all(record is None for record in self.linearity.values()):
-            return ["The long linearity record on the model (1024 sampled levels, `make linearity`) was not run, "
-                    "so it has no figures here."]
-        lines = [
-            "The long linearity record runs 1024 levels from 0.5 to 1.7 V on the Verilog-A model in a shuffled "
-            "order, each sampled at the end of a 5 us track window.",
-            "",
-            "| Corner | Levels | Seed | Sampled INL | Worst step error | Run time | Command | Netlist |",
-            "|---|---|---|---|---|---|---|---|",
-        ]
-        for corner, record in self.linearity.items():
-            if record is None:
-                lines.append(f"| {corner} | not run | | | | | | |")
-                continue
-            if record.get("error"):
-                lines.append(f"| {corner} | {record['levels']} | {record['seed']} | failed: {record['error']} | | "
-                             f"{record['wall_seconds']:.0f} s | `{record['command']}` | model |")
-                continue
-            lines.append(f"| {corner} | {record['levels']} | {record['seed']} | "
-                         f"{number(record['sampled_inl_mv'])} mV | {number(record['worst_step_error_mv'])} mV | "
-                         f"{record['wall_seconds']:.0f} s | `{record['command']}` | model |")
-        return lines
+def write_datasheet(signoff, bench_dir, bench_command, linearity, doc_dir):
+    layout = doc_dir / LAYOUT_PNG
+    if not layout.is_file():
+        raise DatasheetError(f"{layout}: no such file (make layout-png)")
+    draw_loop(signoff, doc_dir)
+    draw_inl(signoff, doc_dir)
+    fields = {
+        "generator": GENERATOR,
+        "config": signoff.config_path,
+        "command": signoff.command,
+        "source": f"`{signoff.command}` (signoff {signoff.report['version']}, verdict {signoff.report['verdict']})",
+        "transistors": signoff.label("settle"),
+        **corner_section(signoff),
+        **performance_section(signoff),
+        **current_section(signoff),
+        **settle_section(signoff, doc_dir),
+        **linearity_section(linearity),
+        **wake_section(signoff, doc_dir),
+        **psrr_section(signoff, bench_dir, bench_command, doc_dir),
+        **sleep_section(signoff),
+        **model_section(signoff),
+    }
+    (doc_dir / "datasheet.md").write_text(fill(TEMPLATE, fields))
 
 
 def main(argv=None):
@@ -883,21 +821,22 @@ def main(argv=None):
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--signoff", default=SIGNOFF_DIR, help="folder of the last signoff run")
     parser.add_argument("--bench-runs", default=BENCH_RUNS,
-                        help="folder of the signoff sim of the benches with no row")
+                        help="folder of the signoff sim of the benches with no row, at fast=0,1")
     parser.add_argument("--bench-command", required=True, help="the signoff sim command that filled --bench-runs")
     parser.add_argument("--linearity", default=LINEARITY_DIR)
     parser.add_argument("--pending", default=PENDING)
     parser.add_argument("--doc", default=DOC_DIR)
     args = parser.parse_args(argv)
 
+    root = Path(args.root)
     try:
-        datasheet = Datasheet(args.root, args.config, args.signoff, args.bench_runs, args.bench_command,
-                              args.linearity, args.pending, args.doc)
-        datasheet.write()
+        signoff = Signoff(root, args.config, args.signoff, args.pending)
+        linearity = read_linearity(root / args.linearity, LINEARITY_CORNERS)
+        write_datasheet(signoff, root / args.bench_runs / "spec", args.bench_command, linearity, root / args.doc)
     except (DatasheetError, measure.MeasureError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
-    print(f"{Path(args.doc) / 'datasheet.md'}: from {datasheet.command}, verdict {datasheet.report['verdict']}")
+    print(f"{Path(args.doc) / 'datasheet.md'}: from {signoff.command}, verdict {signoff.report['verdict']}")
     return 0
 
 

@@ -32,6 +32,9 @@ IC_CHECK = (0.1, 10.0)
 BOLTZMANN_EV = 8.617333262e-5
 MAX_JOBS = 2
 SIGNIFICANT_DIGITS = 4
+# The fit's error figures are worst cases over a grid, which move in their third digit between
+# machines, so they keep two.
+ERROR_DIGITS = 2
 
 
 # EKV relations
@@ -273,7 +276,7 @@ def fit_corner(corner, sweep_path):
 def rounded(value, digits=SIGNIFICANT_DIGITS):
     """Floats cut to the digits the fit has, so that the file is the same on every machine."""
     if isinstance(value, dict):
-        return {key: rounded(item, digits) for key, item in value.items()}
+        return {key: rounded(item, ERROR_DIGITS if key == "errors" else digits) for key, item in value.items()}
     if isinstance(value, list):
         return [rounded(item, digits) for item in value]
     if isinstance(value, float) and value != 0.0 and math.isfinite(value):

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Linearity record: the 1024-level sampling sequence on the model fitted at one corner."""
+"""Linearity record: the 1024-level sampling sequence on the model fitted at one corner and settling mode."""
 
 import argparse
 import json
@@ -18,12 +18,14 @@ from model_bench import ROOT, BenchError, localize, simulate
 LEVELS = 1024
 LOW, HIGH = 0.5, 1.7
 LEAD_LEVEL = 1.1
-WINDOW_S = 5e-6
 EDGE_S = 10e-9
 SEED = 1
 LEVEL_TOLERANCE_V = 1e-6
 CONFIG = "signoff/kadwakebuffer.toml"
 INL_LINE = "best fit"
+
+# Each level is tracked for as long as the mode allows the converter to settle, by the value of fast.
+WINDOWS_S = {0: 2e-6, 1: 1e-6}
 
 
 class RecordError(Exception):
@@ -37,8 +39,12 @@ def sequence(count=LEVELS, low=LOW, high=HIGH, seed=SEED):
     return np.random.default_rng(seed).permutation(np.linspace(low, high, count))
 
 
-def pwl_source(levels, window=WINDOW_S, edge=EDGE_S, lead=LEAD_LEVEL):
-    """PWL source text and the sample instants, one at the end of each window.
+def mode_name(fast):
+    return f"{WINDOWS_S[fast] * 1e6:g}us"
+
+
+def pwl_source(levels, window, edge=EDGE_S, lead=LEAD_LEVEL):
+    """PWL source text, with the record's end as record_end, and the sample instants at the end of each window.
 
     A lead-in window at the lead level comes first. Each level then starts with an edge and is
     held to the start of the next edge, where it is sampled, so every sample instant is a
@@ -53,7 +59,7 @@ def pwl_source(levels, window=WINDOW_S, edge=EDGE_S, lead=LEAD_LEVEL):
         samples.append(start + window)
     points.append((samples[-1], levels[-1]))
     pairs = [f"{moment:.9g} {value:.9g}" for moment, value in points]
-    lines = ["vlevels step 0 pwl("] + [f"+ {pair}" for pair in pairs] + ["+ )"]
+    lines = ["vlevels step 0 pwl("] + [f"+ {pair}" for pair in pairs] + ["+ )", f".csparam record_end={samples[-1]:.9g}"]
     return "\n".join(lines) + "\n", np.array(samples)
 
 
@@ -99,27 +105,35 @@ def rounded(value):
 
 # runs
 
-def fit_folder(corner):
-    """Run the model bench at the corner and return the folder that holds its fit."""
-    result = subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", corner], cwd=ROOT,
-                            capture_output=True, text=True)
+def fit_folder(corner, fast, runs, schematic=False):
+    """Run the model bench at the corner and mode and return the folder that holds its fit.
+
+    The runs go to a folder of their own, because signoff sim empties its output folder first and
+    its default is the sign-off's own, which the datasheet reads afterwards.
+    """
+    command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--at", f"fast={fast}",
+               "--out", str(Path(runs).resolve()), "-j", "1", *(["--schematic"] if schematic else [])]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = result.stdout + result.stderr
     match = re.search(r"runs in (\S+)", output)
     if not match:
         last = output.strip().splitlines()[-1:] or ["no output"]
         raise RecordError(f"signoff sim gave no run folder (exit status {result.returncode}): {last[0]}")
-    folder = ROOT / match.group(1) / "model" / corner
-    if not (folder / "fit.json").is_file():
+    fits = sorted((ROOT / match.group(1) / "model").glob("*/fit.json"))
+    if len(fits) != 1:
         last = output.strip().splitlines()[-3:]
-        raise RecordError(f"the model bench left no fit at {corner}: {' '.join(last)}")
-    return folder
+        raise RecordError(f"the model bench left {len(fits)} fits at {corner} fast={fast}: {' '.join(last)}")
+    return fits[0].parent
 
 
-def run(corner, work):
-    fit_path = fit_folder(corner) / "fit.json"
+def run(corner, fast, work, schematic=False):
+    fit_path = fit_folder(corner, fast, work / "fit", schematic) / "fit.json"
     fit = json.loads(fit_path.read_text())
     if fit.get("corner") != corner:
         raise RecordError(f"{fit_path} was fitted at {fit.get('corner')}, not {corner}")
+    fitted_mode = fit.get("settings", {}).get("fast")
+    if fitted_mode is None or float(fitted_mode) != fast:
+        raise RecordError(f"{fit_path} was fitted at fast={fitted_mode}, not fast={fast}")
     model = (Path(fit["card"]), Path(fit["osdi"]))
 
     # The sequence runs under the start-up file that the model bench ran under, which loads the kit's models.
@@ -131,7 +145,7 @@ def run(corner, work):
     dc_vin, dc_vout = measure.read_inl(fit_path.parent / "model" / "inl.txt")
 
     levels = sequence()
-    source, instants = pwl_source(levels)
+    source, instants = pwl_source(levels, WINDOWS_S[fast])
     work.mkdir(parents=True, exist_ok=True)
     (work / "levels.spice").write_text(source)
     deck = localize((ROOT / "benches" / "linearity.sp").read_text(), fit["header"], fit["netlist"], model)
@@ -154,18 +168,24 @@ def run(corner, work):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Run the sampling sequence on the model fitted at one corner.")
+    parser = argparse.ArgumentParser(description="Run the sampling sequence on the model fitted at one corner and mode.")
     parser.add_argument("corner")
-    parser.add_argument("--out", help="record file (default build/linearity/CORNER.json)")
+    parser.add_argument("--fast", type=int, choices=sorted(WINDOWS_S), required=True,
+                        help="settling mode, 0 for 2 us and 1 for 1 us, as FAST_EN")
+    parser.add_argument("--schematic", action="store_true", help="fit the model to the schematic core, not the drawn one")
+    parser.add_argument("--out", help="record file (default build/linearity/CORNER_MODE.json, MODE 2us or 1us)")
     args = parser.parse_args(argv)
-    out = Path(args.out) if args.out else ROOT / "build" / "linearity" / f"{args.corner}.json"
+    name = f"{args.corner}_{mode_name(args.fast)}"
+    out = Path(args.out) if args.out else ROOT / "build" / "linearity" / f"{name}.json"
 
     record = {
         "corner": args.corner,
+        "fast": args.fast,
         "command": " ".join(["scripts/linearity.py", *(argv if argv is not None else sys.argv[1:])]),
         "levels": LEVELS,
         "seed": SEED,
-        "window_us": WINDOW_S * 1e6,
+        "window_us": WINDOWS_S[args.fast] * 1e6,
+        "fitted_to": "schematic" if args.schematic else "extracted",
         "inl_line": INL_LINE,
         "step_error": "sampled output against the model's own DC output at the same level",
         "sampled_inl_mv": None,
@@ -175,17 +195,17 @@ def main(argv=None):
     started = clock.monotonic()
     status = 0
     try:
-        record.update(run(args.corner, out.parent / args.corner))
+        record.update(run(args.corner, args.fast, out.parent / name, args.schematic))
     except (RecordError, BenchError, measure.MeasureError, OSError, KeyError, ValueError) as error:
         record["error"] = str(error)
-        print(f"linearity {args.corner}: {error}", file=sys.stderr)
+        print(f"linearity {name}: {error}", file=sys.stderr)
         status = 1
     record["wall_seconds"] = round(clock.monotonic() - started, 1)
 
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(record, indent=2) + "\n")
     if status == 0:
-        print(f"linearity {args.corner}: sampled INL {record['sampled_inl_mv']:.4g} mV ({INL_LINE}), "
+        print(f"linearity {name}: sampled INL {record['sampled_inl_mv']:.4g} mV ({INL_LINE}), "
               f"worst step error {record['worst_step_error_mv']:.4g} mV, {record['wall_seconds']} s, {out}")
     return status
 

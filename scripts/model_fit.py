@@ -3,14 +3,35 @@
 import math
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from measure import MeasureError, read_columns, step_instant
 
-ERROR_ORDER = 7
+INPUT_RANGE = (0.5, 1.7)
+INPUT_MIDDLE = 1.1
+ERROR_ORDER = 3
 LOOP_BAND = (1e-3, 0.1)
 LOOP_BAND_POINTS = 10
 SLEW_SPAN = (0.1, 0.6)
 TAIL_SPAN = (10e-3, 0.5e-3)
+
+# The output current counts as levelled off when the last quarter of each side of the sweep adds
+# less than this share.
+DRIVE_FLAT = 0.05
+DRIVE_CENTRE_V = 10e-3
+
+# The tail's capacitance must hold within this share over its sweep.
+TAIL_SPREAD = 0.1
+
+# A limit is reached where the follower's output falls this far from its input.
+LIMIT_BEND_V = 1e-3
+LIMIT_POINTS = 4
+LIMIT_SOFTNESS = 0.03
+
+# The same width as the model's default wbias, written into every card.
+BIAS_WIDTH = 0.05
+SUPPLY_WINDOW_S = 0.5e-6
+SUPPLY_HOLD_S = 0.1e-6
 
 
 class FitError(MeasureError):
@@ -19,39 +40,237 @@ class FitError(MeasureError):
 
 # static error
 
-def fit_static(vin, vout, a0, order=ERROR_ORDER):
-    """Polynomial of the follower's static error against its output level.
+def fit_static(vin, vout, a0, drop=None, order=ERROR_ORDER, span=INPUT_RANGE):
+    """Polynomial of the follower's static error against its output level, over the input range.
 
     The model's own finite gain leaves vout / a0 across its input at DC, so that part is taken
-    out and only the rest is fitted. Returns the centre and half span of the output level, the
+    out, as is drop, the input difference that other parts of the model take at each point,
+    and only the rest is fitted. Returns the centre and half span of the range, the
     coefficients in millivolts, lowest first, and the largest residual in volts.
     """
     vin, vout = np.asarray(vin, dtype=float), np.asarray(vout, dtype=float)
-    if vin.size != vout.size or vin.size < 3 * (order + 1):
-        raise FitError(f"{vin.size} points are too few for an error polynomial of order {order}")
+    drop = np.zeros_like(vin) if drop is None else np.asarray(drop, dtype=float)
+    if not vin.size == vout.size == drop.size:
+        raise FitError("the input and output columns differ in length")
     if not a0 > 1:
         raise FitError(f"the open-loop gain {a0} is not above 1")
+    inside = (vin >= span[0] - 1e-6) & (vin <= span[1] + 1e-6)
+    if np.count_nonzero(inside) < 3 * (order + 1):
+        raise FitError(f"{np.count_nonzero(inside)} points in the range are too few for an error polynomial of order {order}")
+    vin, vout, drop = vin[inside], vout[inside], drop[inside]
     if np.ptp(vout) <= 0:
         raise FitError("the output does not move over the sweep")
 
-    error = vin - vout - vout / a0
-    middle = 0.5 * (vout.max() + vout.min())
-    half = 0.5 * np.ptp(vout)
+    error = vin - vout - vout / a0 - drop
+    middle = 0.5 * (span[0] + span[1])
+    half = 0.5 * (span[1] - span[0])
     level = (vout - middle) / half
     coefficients = np.polynomial.polynomial.polyfit(level, error, order)
     residual = error - np.polynomial.polynomial.polyval(level, coefficients)
     return {
-        "vmid": float(middle),
-        "vhalf": float(half),
+        "vmid": middle,
+        "vhalf": half,
         "error_mv": [float(value * 1e3) for value in coefficients],
         "residual_v": float(np.max(np.abs(residual))),
     }
 
 
 def static_error(fit, vout):
-    """The fitted error at the given output levels, in volts."""
-    level = (np.asarray(vout, dtype=float) - fit["vmid"]) / fit["vhalf"]
+    """The fitted error at the given output levels in volts, held at its end values outside the range."""
+    level = np.clip((np.asarray(vout, dtype=float) - fit["vmid"]) / fit["vhalf"], -1, 1)
     return np.polynomial.polynomial.polyval(level, np.array(fit["error_mv"]) * 1e-3)
+
+
+# output current
+
+def fit_drive(difference, output, supply):
+    """Slew current, transconductance and supply current from the output current with OUTA held.
+
+    difference is the input difference, rising through zero; output is the current that the
+    OTA sources into OUTA and supply the current drawn from VDDA. At both ends the pair is
+    steered fully, so the output carries the whole tail current, which is the slew current.
+    """
+    difference, output, supply = (np.asarray(values, dtype=float) for values in (difference, output, supply))
+    if np.any(np.diff(difference) <= 0):
+        raise FitError("the input difference does not rise")
+    if not difference[0] < -DRIVE_CENTRE_V and difference[-1] > DRIVE_CENTRE_V:
+        raise FitError("the sweep does not cross zero input difference")
+    sink, source = -output[0], output[-1]
+    if not (sink > 0 and source > 0):
+        raise FitError(f"the output current runs from {output[0]:.3g} to {output[-1]:.3g} A, not from sinking to sourcing")
+
+    # each side must level off
+    for end, side in ((difference[0], "sinking"), (difference[-1], "sourcing")):
+        inner = np.interp(0.75 * end, difference, output)
+        outer = np.interp(end, difference, output)
+        if abs(outer - inner) > DRIVE_FLAT * abs(outer):
+            raise FitError(f"the {side} current does not level off within the sweep ({inner:.3g} to {outer:.3g} A)")
+
+    centre = np.abs(difference) <= DRIVE_CENTRE_V
+    if np.count_nonzero(centre) < 3:
+        raise FitError("too few points about zero input difference for the transconductance")
+    gm = np.polyfit(difference[centre], output[centre], 1)[0]
+    if not gm > 0:
+        raise FitError("the output current does not rise with the input difference")
+    return {
+        "islew": float(0.5 * (sink + source)),
+        "islew_sink": float(sink),
+        "islew_source": float(source),
+        "gm": float(gm),
+        "supply": float(np.interp(0.0, difference, supply)),
+    }
+
+
+def fit_tail(frequency, current):
+    """Capacitance of the pair's common source, from OUTA's current with the tail steered into the inverting side.
+
+    The common source follows VINN there, so a unit AC source on VINN takes j 2 pi f ctail from
+    the tail, and OUTA sources that much less. The sweep must lie below every pole.
+    """
+    frequency, current = np.asarray(frequency, dtype=float), np.asarray(current)
+    if frequency.size < 3 or np.any(frequency <= 0):
+        raise FitError("too few frequencies for the tail capacitance")
+    capacitance = -np.imag(current) / (2 * math.pi * frequency)
+    if np.any(capacitance <= 0):
+        raise FitError("OUTA's current does not fall as VINN rises with the pair steered")
+    if np.ptp(capacitance) > TAIL_SPREAD * np.median(capacitance):
+        raise FitError(f"the tail capacitance runs from {capacitance.min():.3g} to {capacitance.max():.3g} F over the sweep")
+    return float(np.median(capacitance))
+
+
+# output limits
+
+def softplus(x):
+    return np.maximum(x, 0) + np.log1p(np.exp(-np.abs(x)))
+
+
+def limit_current(vout, islew, limits):
+    """Current of the model's soft output limits, positive out of OUTA.
+
+    Each limit carries the slew current at its knee, falls by e for every softness below it,
+    and rises as a conductance of islew / (softness ln 2) beyond it.
+    """
+    vout = np.asarray(vout, dtype=float)
+    high = softplus((vout - limits["vhi"]) / limits["vsoft_hi"])
+    low = softplus((limits["vlo"] - vout) / limits["vsoft_lo"])
+    return islew * (high - low) / math.log(2)
+
+
+def follower_output(vin, static, limits, gm, islew, a0):
+    """The model's follower output at DC for each input level, by bisection.
+
+    The transconductor's current islew tanh(gm vd / islew), with vd = vin - vout - e(vout),
+    must carry the output's own conductance gm / a0 and the limits. That balance falls as the
+    output rises, so the root is bracketed within a volt of the input.
+    """
+    vin = np.asarray(vin, dtype=float)
+    low, high = vin - 1.0, vin + 1.0
+    for _ in range(60):
+        vout = 0.5 * (low + high)
+        balance = (islew * np.tanh(gm * (vin - vout - static_error(static, vout)) / islew)
+                   - gm * vout / a0 - limit_current(vout, islew, limits))
+        low, high = np.where(balance > 0, vout, low), np.where(balance > 0, high, vout)
+    return 0.5 * (low + high)
+
+
+def limit_drop(vout, limits, gm, islew, a0):
+    """Input difference that the limits take from the transconductor at DC, less the part of the finite gain."""
+    vout = np.asarray(vout, dtype=float)
+    share = (gm * vout / a0 + limit_current(vout, islew, limits)) / islew
+    if np.any(np.abs(share) >= 1):
+        raise FitError("the limits take the whole slew current inside the input range")
+    return islew / gm * np.arctanh(share) - vout / a0
+
+
+def fit_limit_side(vin, vout, static, limits, side, gm, islew, a0):
+    """Knee and softness of one limit, fitted to the follower's output beyond the range."""
+    knee, softness = f"v{side}", f"vsoft_{side}"
+
+    def mismatch(values):
+        trial = dict(limits, **{knee: values[0], softness: math.exp(values[1])})
+        return follower_output(vin, static, trial, gm, islew, a0) - vout
+
+    start = [limits[knee], math.log(limits[softness])]
+    result = least_squares(mismatch, start, bounds=([-1, math.log(1e-3)], [5, math.log(0.3)]))
+    if not result.success:
+        raise FitError(f"the {side} limit fit did not converge: {result.message}")
+    return {knee: float(result.x[0]), softness: math.exp(result.x[1])}
+
+
+def fit_follower(vin, vout, gm, islew, a0, span=INPUT_RANGE, passes=3):
+    """Static error over the input range and output limits beyond it, from the follower's DC sweep.
+
+    The limits' tails reach into the range, so the two are fitted in turn, the static error
+    each time with the limits' share taken out.
+    """
+    vin, vout = np.asarray(vin, dtype=float), np.asarray(vout, dtype=float)
+    if vin.size != vout.size or np.any(np.diff(vin) <= 0):
+        raise FitError("the follower's sweep does not rise")
+    inside = (vin >= span[0] - 1e-6) & (vin <= span[1] + 1e-6)
+    above, below = vout > span[1], vout < span[0]
+
+    # Each side must bend away from the input by more than the static error does.
+    for name, mask in (("top", above), ("bottom", below)):
+        bend = np.abs(vin[mask] - vout[mask])
+        if np.count_nonzero(bend > LIMIT_BEND_V) < LIMIT_POINTS:
+            raise FitError(f"the follower's sweep does not reach its limit at the {name}")
+
+    limits = {"vlo": float(vout.min()), "vsoft_lo": LIMIT_SOFTNESS, "vhi": float(vout.max()), "vsoft_hi": LIMIT_SOFTNESS}
+    for _ in range(passes):
+        drop = limit_drop(vout[inside], limits, gm, islew, a0)
+        static = fit_static(vin[inside], vout[inside], a0, drop, span=span)
+        limits.update(fit_limit_side(vin[above], vout[above], static, limits, "hi", gm, islew, a0))
+        limits.update(fit_limit_side(vin[below], vout[below], static, limits, "lo", gm, islew, a0))
+    return static, limits
+
+
+# bias start-up
+
+def bias_lag(time, supply, enable, islew, width=BIAS_WIDTH, window=SUPPLY_WINDOW_S, hold=SUPPLY_HOLD_S):
+    """Time constant of the model's bias lag from the supply current of a wake.
+
+    The bias lines come up one after another, and the OTA drives its output only once the
+    last is up. With the gate closed and the load far below the input, the supply current
+    then passes its final value, since it carries the slew current as well, and stays above
+    it while the load slews. The first such passing that lasts for hold is t_up after the
+    enable edge; the shifters' switching spikes are far shorter. The model draws b times its
+    quiescent and slew currents there, which gives b at t_up, the lag's level follows from
+    the model's threshold of that width, and the lag reaches it at t_up for
+    tau = t_up / -ln(1 - level).
+    """
+    time, supply, enable = (np.asarray(values, dtype=float) for values in (time, supply, enable))
+    start = step_instant(time, enable)
+    before = (time >= start - window) & (time < start)
+    if np.count_nonzero(before) < 2:
+        raise FitError("too little record before the enable edge for the asleep current")
+    asleep = float(np.mean(supply[before]))
+    awake = float(supply[-1])
+    if not awake > asleep:
+        raise FitError(f"the supply current does not rise on waking ({asleep:.3g} to {awake:.3g} A)")
+
+    times, values = time[time >= start], supply[time >= start]
+    above = values > awake
+    rises = np.nonzero(above[1:] & ~above[:-1])[0] + 1
+    up = None
+    for index in rises:
+        falls = np.nonzero(~above[index:])[0]
+        end = times[index + falls[0]] if falls.size else times[-1]
+        if end - times[index] >= hold:
+            up = times[index - 1] + (times[index] - times[index - 1]) * (awake - values[index - 1]) / (values[index] - values[index - 1])
+            break
+    if up is None:
+        raise FitError(f"the supply current never stays above its final value for {hold * 1e9:.3g} ns after the enable edge")
+    delay = up - start
+
+    share = (awake - asleep) / (awake - asleep + islew)
+    span = math.tanh(0.5 / width)
+    level = 0.5 + width * math.atanh(span * (2 * share - 1))
+    return {
+        "tau_bias": float(delay / -math.log(1 - level)),
+        "delay": float(delay),
+        "asleep": asleep,
+        "awake": awake,
+    }
 
 
 # loop gain
@@ -188,14 +407,3 @@ def fit_step(time, vout, vin):
     if slope >= 0:
         raise FitError("the error does not decay in the final approach")
     return {"slew": float(slew), "tau": float(-1 / slope), "step": float(step)}
-
-
-# output swing
-
-def fit_swing(vinn, outa):
-    """Lowest and highest open-loop output over a sweep of the inverting input."""
-    vinn, outa = np.asarray(vinn, dtype=float), np.asarray(outa, dtype=float)
-    low, high = float(outa.min()), float(outa.max())
-    if outa[0] < outa[-1] or high - low < 1.0:
-        raise FitError(f"the open-loop output runs from {outa[0]:.4g} to {outa[-1]:.4g} V, not down across the range")
-    return {"vlo": low, "vhi": high}

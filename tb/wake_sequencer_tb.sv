@@ -9,17 +9,20 @@ module wake_sequencer_tb;
     logic       clock_on = 1'b1;
     logic       rst_n = 1'b1;
     logic       pd = 1'b0;
+    logic       fast = 1'b0;
     logic [7:0] wait_bias = 8'd0;
     logic [7:0] wait_gate = 8'd0;
-    logic       bias_en, gate_en, rdy;
+    logic       bias_en, gate_en, fast_en, rdy;
+    logic       taken_mode;
+    logic [2:0][1:0] fast_seen = '0;
 
     int failures = 0;
     int unknown_outputs = 0;
     bit reset_applied = 1'b0;
 
     wake_sequencer dut (
-        .clk(clk), .rst_n(rst_n), .pd(pd), .wait_bias(wait_bias), .wait_gate(wait_gate),
-        .bias_en(bias_en), .gate_en(gate_en), .rdy(rdy)
+        .clk(clk), .rst_n(rst_n), .pd(pd), .fast(fast), .wait_bias(wait_bias), .wait_gate(wait_gate),
+        .bias_en(bias_en), .gate_en(gate_en), .fast_en(fast_en), .rdy(rdy)
     );
 
     // 10 MHz clock that can be held low
@@ -27,7 +30,8 @@ module wake_sequencer_tb;
 
     // unknown outputs once reset is applied
     function automatic int unknown_count();
-        return int'($isunknown(bias_en)) + int'($isunknown(gate_en)) + int'($isunknown(rdy));
+        return int'($isunknown(bias_en)) + int'($isunknown(gate_en)) + int'($isunknown(fast_en))
+            + int'($isunknown(rdy));
     endfunction
 
     always @(negedge rst_n) begin
@@ -40,12 +44,37 @@ module wake_sequencer_tb;
         if (reset_applied)
             unknown_outputs += unknown_count();
 
+    function automatic logic [1:0] value_bit(input logic value);
+        return value ? 2'b10 : 2'b01;
+    endfunction
+
+    // Values FAST took since each of the last three falling edges, a bit for each value.
+    // Rolling on the falling edge keeps a change at a rising edge inside the oldest set.
+    always @(fast)
+        fast_seen = fast_seen | {3{value_bit(fast)}};
+
+    always @(negedge clk)
+        fast_seen = {fast_seen[1:0], value_bit(fast)};
+
+    // FAST_EN is low asleep and holds the mode taken on waking until power-down
     task automatic check(input logic [2:0] expected, input string what);
-        if ({rdy, gate_en, bias_en} !== expected) begin
+        logic expected_mode = (expected == 3'b000) ? 1'b0 : taken_mode;
+        if ({rdy, gate_en, bias_en} !== expected || fast_en !== expected_mode) begin
             failures++;
-            $display("FAIL at %0t ns: %s, outputs %b, expected %b", $time, what,
-                     {rdy, gate_en, bias_en}, expected);
+            $display("FAIL at %0t ns: %s, outputs %b fast_en %b, expected %b fast_en %b", $time, what,
+                     {rdy, gate_en, bias_en}, fast_en, expected, expected_mode);
         end
+    endtask
+
+    // On the edge that leaves SLEEP, FAST_EN must hold a value that FAST had since the
+    // falling edge before the synchroniser's first sample.
+    task automatic take_mode(input string what);
+        if ($isunknown(fast_en) || (fast_seen[2] & value_bit(fast_en)) == 2'b00) begin
+            failures++;
+            $display("FAIL at %0t ns: %s, fast_en %b, a value FAST did not take in the window", $time,
+                     what, fast_en);
+        end
+        taken_mode = fast_en;
     endtask
 
     // Checks the outputs after each rising edge from the release of power-down.
@@ -68,13 +97,16 @@ module wake_sequencer_tb;
             else
                 expected = 3'b111;
             what = $sformatf("wake %0d/%0d edge %0d", bias_wait, gate_wait, edge_number);
+            if (edge_number == 3)
+                take_mode(what);
             check(expected, what);
         end
     endtask
 
-    task automatic release_power_down(input int bias_wait, input int gate_wait);
+    task automatic release_power_down(input int bias_wait, input int gate_wait, input logic mode);
         wait_bias = bias_wait[7:0];
         wait_gate = gate_wait[7:0];
+        fast = mode;
         @(negedge clk);
         pd = 1'b0;
     endtask
@@ -88,8 +120,8 @@ module wake_sequencer_tb;
         check(3'b000, what);
     endtask
 
-    task automatic full_wake(input int bias_wait, input int gate_wait);
-        release_power_down(bias_wait, gate_wait);
+    task automatic full_wake(input int bias_wait, input int gate_wait, input logic mode);
+        release_power_down(bias_wait, gate_wait, mode);
         follow_wake(bias_wait, gate_wait, 0);
         enter_power_down($sformatf("sleep after wake %0d/%0d", bias_wait, gate_wait));
     endtask
@@ -97,7 +129,7 @@ module wake_sequencer_tb;
     // Wakes up to the given edge, stops the clock, and asserts and releases
     // power-down with no clock. The sequence must then restart on the clock.
     task automatic stopped_clock_power_down(input int stop_edge, input string state_name);
-        release_power_down(2, 3);
+        release_power_down(2, 3, 1'b1);
         follow_wake(2, 3, stop_edge);
         @(negedge clk);
         clock_on = 1'b0;
@@ -114,7 +146,48 @@ module wake_sequencer_tb;
         enter_power_down("sleep after the stopped clock");
     endtask
 
+    // Flips FAST at rising edge change_edge after the release, so the synchroniser
+    // may take either value. FAST_EN must then hold one of them until power-down.
+    task automatic mode_change_on_wake(input logic mode, input int change_edge);
+        string what = $sformatf("sleep after FAST from %b at edge %0d", mode, change_edge);
+        release_power_down(2, 2, mode);
+        fork
+            begin
+                repeat (change_edge) @(posedge clk);
+                fast = ~mode;
+            end
+        join_none
+        follow_wake(2, 2, 0);
+        enter_power_down(what);
+    endtask
+
+    // Toggles FAST in READY, on rising edges and between them, and leaves it
+    // inverted for longer than the synchroniser. Only the next wake takes it.
+    task automatic mode_toggle_in_ready(input logic mode);
+        string what = $sformatf("FAST toggled in READY from %b", mode);
+        release_power_down(4, 4, mode);
+        follow_wake(4, 4, 0);
+        for (int toggle = 0; toggle < 6; toggle++) begin
+            @(posedge clk);
+            fast = ~fast;
+            #1;
+            check(3'b111, what);
+            #HALF_PERIOD;
+            fast = ~fast;
+            #1;
+            check(3'b111, what);
+        end
+        fast = ~mode;
+        repeat (4) @(posedge clk);
+        #1;
+        check(3'b111, what);
+        enter_power_down({"sleep after ", what});
+        full_wake(4, 4, ~mode);
+    endtask
+
     initial begin
+        $timeformat(-9, 0, "", 0);
+
         // outputs are unknown until the first reset
         repeat (2) @(posedge clk);
         #20;
@@ -129,6 +202,7 @@ module wake_sequencer_tb;
         // reset release alone goes through the synchroniser
         @(negedge clk);
         pd = 1'b0;
+        fast = 1'b1;
         wait_bias = 8'd2;
         wait_gate = 8'd2;
         #20;
@@ -143,31 +217,31 @@ module wake_sequencer_tb;
         rst_n = 1'b1;
 
         // counts of 0, 1 and 255, and unequal pairs both ways
-        full_wake(0, 0);
-        full_wake(1, 1);
-        full_wake(255, 255);
-        full_wake(0, 255);
-        full_wake(255, 0);
-        full_wake(1, 0);
-        full_wake(25, 35);
-        full_wake(35, 25);
+        full_wake(0, 0, 1'b0);
+        full_wake(1, 1, 1'b1);
+        full_wake(255, 255, 1'b0);
+        full_wake(0, 255, 1'b1);
+        full_wake(255, 0, 1'b0);
+        full_wake(1, 0, 1'b1);
+        full_wake(25, 35, 1'b1);
+        full_wake(35, 25, 1'b0);
 
         // power-down in each state, with the clock running
-        release_power_down(4, 4);
+        release_power_down(4, 4, 1'b1);
         follow_wake(4, 4, 1);
         enter_power_down("power-down in SLEEP during synchronisation");
-        release_power_down(4, 4);
+        release_power_down(4, 4, 1'b1);
         follow_wake(4, 4, 4);
         enter_power_down("power-down in BIAS");
-        release_power_down(4, 4);
+        release_power_down(4, 4, 1'b1);
         follow_wake(4, 4, 9);
         enter_power_down("power-down in SETTLE");
-        release_power_down(4, 4);
+        release_power_down(4, 4, 1'b1);
         follow_wake(4, 4, 0);
         enter_power_down("power-down in READY");
 
         // a power-down pulse shorter than a clock cycle
-        release_power_down(4, 4);
+        release_power_down(4, 4, 1'b1);
         follow_wake(4, 4, 0);
         #10;
         pd = 1'b1;
@@ -184,10 +258,23 @@ module wake_sequencer_tb;
         stopped_clock_power_down(6, "SETTLE");
         stopped_clock_power_down(10, "READY");
 
-        // asleep for a while with the clock running
-        repeat (20) @(posedge clk);
-        #1;
-        check(3'b000, "asleep");
+        // FAST flipped within the synchroniser window, up to the edge that leaves SLEEP
+        for (int change_edge = 1; change_edge <= 3; change_edge++) begin
+            mode_change_on_wake(1'b0, change_edge);
+            mode_change_on_wake(1'b1, change_edge);
+        end
+
+        // FAST toggled in READY
+        mode_toggle_in_ready(1'b0);
+        mode_toggle_in_ready(1'b1);
+
+        // asleep for a while with the clock running and FAST held high
+        full_wake(4, 4, 1'b1);
+        repeat (20) begin
+            @(posedge clk);
+            #1;
+            check(3'b000, "asleep with FAST high");
+        end
 
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("failures = %0d", failures);

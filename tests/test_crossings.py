@@ -2,6 +2,8 @@
 
 import math
 
+import pytest
+
 import crossings
 
 CORNER = {"name": "slow_cold_high", "vdd": 3.6, "temp": -40}
@@ -40,3 +42,52 @@ def test_read_figures_skips_garbled_lines(tmp_path):
 
 def test_read_figures_of_a_missing_run_is_empty(tmp_path):
     assert crossings.read_figures(tmp_path, "settle") == {}
+
+
+SLEEP = ("supply", "sleep_step_mv", None, "abs", 0.24, "mV", "own")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_judge_band_around_zero_both_signs(sign):
+    assert crossings.judge(SLEEP, CORNER, 0.2 * sign)[1] == "met"
+    assert crossings.judge(SLEEP, CORNER, 0.3 * sign)[1] == "MISSED"
+    assert crossings.judge(SLEEP, CORNER, 0.2)[0] == "-0.24 to 0.24 mV, own target"
+
+
+def result(corner, bench, mode, figures, problems=()):
+    return {"job": (corner, bench, [], mode), "figures": {f"{corner['name']}_fast_{mode}": figures},
+            "problems": list(problems), "seconds": 1.0}
+
+
+def settle_rows(rows):
+    return [(row[2], row[6], row[7]) for row in rows if row[1] == "settle_us"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_mode_is_judged_against_its_own_limit(order):
+    results = [result(CORNER, "settle", "0", {"settle_us": 1.5}), result(CORNER, "settle", "1", {"settle_us": 1.2})]
+    rows = settle_rows(crossings.rows_for(CORNER, results[::order]))
+    assert sorted(rows) == sorted([
+        ("2 us", "at most 5 us", "met"), ("1 us", "at most 5 us", "met"),
+        ("2 us", "at most 2 us", "met"), ("1 us", "at most 1 us", "MISSED")])
+
+
+def test_a_mode_that_did_not_run_fails():
+    rows = settle_rows(crossings.rows_for(CORNER, [result(CORNER, "settle", "0", {"settle_us": 1.5})]))
+    assert ("1 us", "at most 1 us", "FAILED, run failed") in rows
+    assert ("2 us", "at most 2 us", "met") in rows
+
+
+def test_a_run_with_a_problem_fails_in_its_mode_only():
+    results = [result(CORNER, "settle", "0", {"settle_us": 1.5}),
+               result(CORNER, "settle", "1", {"settle_us": 0.9}, ["exit 1: timestep too small"])]
+    rows = settle_rows(crossings.rows_for(CORNER, results))
+    assert ("1 us", "at most 1 us", "FAILED, run failed") in rows
+    assert ("2 us", "at most 2 us", "met") in rows
+
+
+def test_commands_name_the_mode():
+    command = crossings.command_for(CORNER, "loop", ["gate=0"], "1")
+    assert command[command.index("--at", command.index("gate=0")):][:2] == ["--at", "fast=1"]
+    assert command[-1].endswith("slow_cold_high/loop_gate_fast_1")
+    assert "fast=0" not in " ".join(crossings.command_for(CORNER, "lvlshift", [], None))

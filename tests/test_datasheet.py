@@ -17,8 +17,16 @@ CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
 SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "datasheet.py"
 LAYOUT = Path(__file__).resolve().parent.parent / "doc" / "core_layout.png"
 CORNERS = ["typical", "slow_hot"]
-BENCH_COMMAND = "signoff sim signoff/kadwakebuffer.toml psrr supply --out bench_runs"
+BENCH_COMMAND = "signoff sim signoff/kadwakebuffer.toml psrr --at fast=0,1 --out bench_runs"
 EXTRACTED = "core extracted, gate and shifters schematic"
+DRAWN = "core, gate and shifters extracted"
+SCHEMATIC = "core, gate and shifters schematic"
+WAKE_DECK = """kadwakebuffer wake-up
+.param fast=0
+.param wait_bias = {fast ? 25 : 15}
+.param wait_gate = {fast ? 20 : 30}
+.end
+"""
 
 
 # synthetic runs
@@ -28,48 +36,53 @@ def write_table(path, *columns):
     np.savetxt(path, np.column_stack(columns), fmt="%.10e")
 
 
-def write_log(path, figures):
-    path.parent.mkdir(parents=True, exist_ok=True)
+def write_log(path, figures, name="run.log"):
+    path.mkdir(parents=True, exist_ok=True)
     lines = ["Note: Simulation executed from .control section"]
-    lines += [f"{name} = {value:.10e}" for name, value in figures.items()]
-    path.write_text("\n".join(lines) + "\n")
+    lines += [f"{figure} = {value:.10e}" for figure, value in figures.items()]
+    (path / name).write_text("\n".join(lines) + "\n")
 
 
 def fill_runs(project):
     spec = project / "run" / "spec"
     time = np.linspace(0, 8e-6, 8001)
-    for corner, tau in zip(CORNERS, [0.2e-6, 0.25e-6]):
-        vin = np.where(time < 1e-6, 0.5, 1.7)
-        vout = 1.7 - 1.2 * np.exp(-np.clip(time - 1e-6, 0, None) / tau)
-        write_table(spec / "settle" / corner / "settle.txt", time, vout, time, vin)
-
-        sweep = np.linspace(0.5, 1.7, 241)
-        write_table(spec / "inl" / corner / "inl.txt", sweep, sweep + 1e-3 * (sweep - 1.1) ** 3)
-
-        ready = 7.25
-        write_log(spec / "wake" / corner / "run.log", {
-            "pd_low_us": 1.0, "bias_en_us": 1.25, "bias_lines_up_us": 2.0, "gate_en_us": 3.75,
-            "ready_us": ready, "in_band_before_rdy_us": 1.5, "wake_us": 6.25})
-
     frequency = np.logspace(0, 9, 361)
-    for folder in ["typical_cload_15p_temp_-40", "typical_gate_0_temp_-40", "slow_hot_gate_0_temp_-40"]:
-        gain = 1e4 / (1 + 1j * frequency / 1e2) / (1 + 1j * frequency / 1e7)
-        write_table(spec / "loop" / folder / "loop.txt", frequency, 20 * np.log10(np.abs(gain)),
-                    frequency, np.degrees(np.unwrap(np.angle(gain))))
-
     wake_time = np.linspace(0, 18e-6, 1801)
     step = lambda at: np.where(wake_time > at, 1.2, 0.0)  # noqa: E731
-    vout = np.where(wake_time > 3.75e-6, 1.7 * (1 - np.exp(-(wake_time - 3.75e-6) / 0.3e-6)), 0.0)
-    write_table(spec / "wake" / "typical" / "wake.txt", wake_time, 1.2 - step(1e-6), step(1.25e-6),
-                step(3.75e-6), step(7.25e-6), np.maximum(vout, 0.25), vout, np.abs(vout - 1.7))
+    for corner, tau in zip(CORNERS, [0.2e-6, 0.25e-6]):
+        for mode, speed in [("0", 1.0), ("1", 2.0)]:
+            vin = np.where(time < 1e-6, 0.5, 1.7)
+            vout = 1.7 - 1.2 * np.exp(-np.clip(time - 1e-6, 0, None) * speed / tau)
+            write_table(spec / "settle" / f"{corner}_fast_{mode}" / "settle.txt", time, vout, time, vin)
 
-    benches = project / "bench_runs" / "spec"
-    for corner, rejection in zip(CORNERS, [69.0, 58.0]):
-        write_log(benches / "psrr" / corner / "run.log",
-                  {"psrr_1k_db": rejection, "psrr_100k_db": rejection - 9, "psrr_1m_db": rejection - 27})
-        rolloff = rejection - 10 * np.log10(1 + (frequency / 1e5) ** 2)
-        write_table(benches / "psrr" / corner / "psrr.txt", frequency, rolloff)
-        write_log(benches / "supply" / corner / "run.log", {"sleep_step_mv": -1.35})
+            sweep = np.linspace(0.5, 1.7, 241)
+            write_table(spec / "inl" / f"{corner}_fast_{mode}" / "inl.txt", sweep, sweep + 1e-3 * (sweep - 1.1) ** 3)
+
+            wake = spec / "wake" / f"{corner}_fast_{mode}"
+            gate = 1.75e-6 + 1e-6 * float(mode)
+            write_log(wake, {"pd_low_us": 1.0, "bias_en_us": 1.25, "bias_lines_up_us": 2.0 + float(mode),
+                             "gate_en_us": 1.0 + gate * 1e6, "ready_us": 7.25,
+                             "in_band_before_rdy_us": 1.5 + float(mode), "wake_us": 6.25})
+            (wake / "run.sp").write_text(WAKE_DECK)
+            load = np.where(wake_time > gate, 1.7 * (1 - np.exp(-(wake_time - gate) / 0.3e-6)), 0.0)
+            write_table(wake / "wake.txt", wake_time, 1.2 - step(1e-6), step(1.25e-6), step(gate + 1e-6),
+                        step(7.25e-6), np.maximum(load, 0.25), load, np.abs(load - 1.7))
+
+            for level, sleep in [("0.5", -0.1), ("1.7", 0.05)]:
+                write_log(spec / "supply" / f"{corner}_fast_{mode}_level_{level}",
+                          {"active_ua": 50.0 * (1 + float(mode)) + (corner == "slow_hot"),
+                           "powerdown_na": 2.5 + float(mode), "sleep_step_mv": sleep})
+
+            rejection = 69.0 - 11 * (corner == "slow_hot") + float(mode)
+            psrr = project / "bench_runs" / "spec" / "psrr" / f"{corner}_fast_{mode}.0"
+            write_log(psrr, {"psrr_1k_db": rejection, "psrr_100k_db": rejection - 9, "psrr_1m_db": rejection - 27})
+            write_table(psrr / "psrr.txt", frequency, rejection - 10 * np.log10(1 + (frequency / 1e5) ** 2))
+
+    gain = 1e4 / (1 + 1j * frequency / 1e2) / (1 + 1j * frequency / 1e7)
+    for folder in ["typical_cload_15p_temp_-40", "typical_gate_0_temp_-40", "slow_hot_gate_0_temp_-40"]:
+        for mode in ["0", "1"]:
+            write_table(spec / "loop" / f"{folder}_fast_{mode}" / "loop.txt", frequency,
+                        20 * np.log10(np.abs(gain)), frequency, np.degrees(np.unwrap(np.angle(gain))))
 
 
 @pytest.fixture
@@ -82,26 +95,44 @@ def project(tmp_path):
     return root
 
 
-def generate(project, config="signoff/kadwakebuffer.toml", *extra):
+def generate(project, config="signoff/kadwakebuffer.toml"):
     args = ["--root", str(project), "--config", config, "--signoff", "run", "--bench-runs", "bench_runs",
-            "--bench-command", BENCH_COMMAND, "--linearity", "linearity", "--doc", "doc", *extra]
+            "--bench-command", BENCH_COMMAND, "--linearity", "linearity", "--doc", "doc"]
     return subprocess.run([sys.executable, str(SCRIPT), *args], capture_output=True, text=True)
 
 
-def performance_row(text, about):
-    rows = [line for line in text.splitlines() if line.startswith(f"| {about} |")]
-    assert len(rows) == 1, about
-    return [cell.strip() for cell in rows[0].strip("|").split("|")]
+def generated(project, config="signoff/kadwakebuffer.toml"):
+    result = generate(project, config)
+    assert result.returncode == 0, result.stderr
+    return (project / "doc" / "datasheet.md").read_text()
+
+
+def table_row(text, first, second=None):
+    rows = [[cell.strip() for cell in line.strip("|").split("|")] for line in text.splitlines()
+            if line.startswith(f"| {first} |")]
+    rows = [row for row in rows if second is None or row[1] == second]
+    assert len(rows) == 1, (first, second)
+    return rows[0]
+
+
+def add_model_runs(project, pairs):
+    """Model-bench values for both corners and modes, and logs that print the given pairs at each."""
+    lines = []
+    for corner in CORNERS:
+        for mode in ["0", "1"]:
+            lines.append(f"model_agreement,{corner} fast={mode},1.0,%,model")
+            write_log(project / "run" / "spec" / "model" / f"{corner}_fast_{mode}", pairs(corner, mode),
+                      "command.log")
+    with open(project / "run" / "spec" / "values.csv", "a") as handle:
+        handle.write("\n".join(lines) + "\n")
 
 
 # netlist labels
 
 def test_label_comes_from_the_configuration_not_the_values_file():
-    values = datasheet.read_values(CASES / "run" / "spec" / "values.csv")
     settle = [line for line in (CASES / "run" / "spec" / "values.csv").read_text().splitlines()
               if line.startswith("settle,")]
     assert settle and all(line.endswith(",schematic") for line in settle)
-    assert [value.row for value in values].count("settle") == len(settle)
 
     extracted = datasheet.load_config("signoff/kadwakebuffer.toml", CASES)
     assert datasheet.netlist_label(extracted, "settle") == EXTRACTED
@@ -109,29 +140,21 @@ def test_label_comes_from_the_configuration_not_the_values_file():
     assert datasheet.netlist_label(extracted, "sequencer_sim") == "logic"
     assert datasheet.netlist_label(extracted, "sequencer_flow") == "no bench yet"
 
-    schematic = datasheet.load_config("signoff/schematic.toml", CASES)
-    assert datasheet.netlist_label(schematic, "settle") == "schematic"
-    assert datasheet.netlist_label(schematic, "model") == "model"
+    assert datasheet.netlist_label(datasheet.load_config("signoff/schematic.toml", CASES), "settle") == SCHEMATIC
+    assert datasheet.netlist_label(datasheet.load_config("signoff/drawn.toml", CASES), "settle") == DRAWN
 
 
-def test_every_cell_drawn_is_extracted():
-    config = datasheet.load_config("signoff/kadwakebuffer.toml", CASES)
-    config["cell"] = [{"name": name, "layout": f"{name}.gds"} for name in config["library"]["cells"]]
-    assert datasheet.netlist_label(config, "settle") == "extracted"
-
-
-def test_datasheet_labels_rows_from_the_configuration(project):
-    result = generate(project)
-    assert result.returncode == 0, result.stderr
-    text = (project / "doc" / "datasheet.md").read_text()
-    assert performance_row(text, "Settling of a 0.5 to 1.7 V step to within 0.24 mV")[5] == EXTRACTED
-    assert performance_row(text, "Settling time of the model against the transistors")[5] == "model"
-
-    result = generate(project, "signoff/schematic.toml")
-    assert result.returncode == 0, result.stderr
-    text = (project / "doc" / "datasheet.md").read_text()
-    assert performance_row(text, "Settling of a 0.5 to 1.7 V step to within 0.24 mV")[5] == "schematic"
-    assert EXTRACTED not in text
+@pytest.mark.parametrize("config, label", [("signoff/kadwakebuffer.toml", EXTRACTED),
+                                           ("signoff/drawn.toml", DRAWN),
+                                           ("signoff/schematic.toml", SCHEMATIC)])
+def test_datasheet_labels_rows_and_figures_from_the_configuration(project, config, label):
+    text = generated(project, config)
+    assert table_row(text, "Settling of a 0.5 to 1.7 V step to within 0.24 mV")[6] == label
+    assert table_row(text, "Settling time of the model against the transistors")[6] == "model"
+    assert f'for the transistor benches is "{label}"' in text
+    assert text.count(f", {label})") == 7
+    for other in {EXTRACTED, DRAWN, SCHEMATIC} - {label}:
+        assert other not in text
 
 
 # the generated files
@@ -143,94 +166,135 @@ def png_size(path):
 
 
 def test_datasheet_and_plots_say_they_are_generated(project):
-    result = generate(project)
-    assert result.returncode == 0, result.stderr
-    text = (project / "doc" / "datasheet.md").read_text()
+    text = generated(project)
     assert text.startswith("<!-- Generated by scripts/datasheet.py")
     assert "`signoff run signoff/kadwakebuffer.toml --only spec` (signoff 1.6c, verdict PARTIAL)" in text
-    assert BENCH_COMMAND in text
+    assert f"(`{BENCH_COMMAND}`, {EXTRACTED})." in text
+    assert "$" not in text
 
     for name in ["settle", "loop", "inl", "wake", "psrr"]:
         (width, height), data = png_size(project / "doc" / f"datasheet_{name}.png")
         assert (width, height) == (800, 500)
-        assert len(data) < 100_000
+        assert len(data) < 150_000
         assert b"Generated by scripts/datasheet.py" in data
 
 
-def test_figures_land_in_their_tables(project):
-    result = generate(project)
-    assert result.returncode == 0, result.stderr
-    text = (project / "doc" / "datasheet.md").read_text()
+def test_performance_rows_in_each_mode(project):
+    text = generated(project)
+    settle = table_row(text, "Settling of a 0.5 to 1.7 V step to within 0.24 mV")
+    assert settle[1:6] == ["", "at most 5 us", "1.72 us", "2.00 us", "slow_hot"]
+    fast = table_row(text, "Settling in the 1 us mode", "1 us")
+    assert fast[2:6] + fast[7:] == ["at most 1 us", "0.810 us", "1.05 us", "slow_hot, 1 us mode", "missed"]
+    margin = table_row(text, "Phase margin with the gate open at -40 C", "2 us")
+    assert margin[3:6] == ["78.2 deg", "76.5 deg", "slow_hot, gate open, -40 C, 2 us mode"]
+    margin = table_row(text, "Phase margin with the gate open at -40 C", "1 us")
+    assert margin[3:6] == ["80.0 deg", "79.0 deg", "slow_hot, gate open, -40 C, 1 us mode"]
+    assert table_row(text, "Offset at 1.1 V with no mismatch (our own row)")[1:3] == ["", "-1 to 1 mV"]
+    sleep = table_row(text, "Step left on the held load by sleep entry (our own row)", "1 us")
+    assert sleep[4:] == ["-0.150 mV", "slow_hot, 1 us mode, load at 0.5 V", EXTRACTED, "met"]
+    assert table_row(text, "Step left on the held load by sleep entry (our own row)", "2 us")[7] == "missed"
+    assert "(our own row) (our own row)" not in text
 
-    settle = performance_row(text, "Settling of a 0.5 to 1.7 V step to within 0.24 mV")
-    assert settle[1:5] == ["at most 5 us", "1.72 us", "2.00 us", "slow_hot"]
-    margin = performance_row(text, "Phase margin with the gate open at -40 C")
-    assert margin[2:5] == ["78.2 deg", "76.5 deg", "slow_hot, gate open, -40 C"]
-    offset = performance_row(text, "Offset at 1.1 V with no mismatch (our own row)")
-    assert offset[1] == "-1 to 1 mV"
 
-    assert "| typical | 69.0 dB | 60.0 dB | 42.0 dB |" in text
-    assert "| slow_hot | 58.0 dB | 49.0 dB | 31.0 dB |" in text
-    assert "| slow_hot | -1.35 mV |" in text
-    assert "| slow_hot | 6.25 us | 1.50 us |" in text
-    assert "| load within 0.24 mV of final | 4.75 us |" in text
+def test_tables_in_both_modes(project):
+    text = generated(project)
+    assert "| typical | 1 us | 70.0 dB | 61.0 dB | 43.0 dB |" in text
+    assert "| slow_hot | 2 us | 58.0 dB | 49.0 dB | 31.0 dB |" in text
+    assert "| slow_hot | 51.0 uA | 101 uA | 2.50 nA | 3.50 nA |" in text
+    assert "| slow_hot | -1.35 mV | 0.0700 mV | -0.150 mV | 0.0800 mV |" in text
+    assert "| slow_hot | 2 us | 6.25 us | 1.50 us |" in text
+    assert "| slow_hot | 1 us | 6.25 us | 2.50 us |" in text
+    assert "| 2 us | 15 (1.50 us) | 30 (4.50 us) |" in text
+    assert "| 1 us | 25 (2.50 us) | 20 (3.50 us) |" in text
+    assert "| GATE_EN rises | 1.75 us | 2.75 us |" in text
+    assert "| load within 0.24 mV of final | 4.75 us | 3.75 us |" in text
+    assert "| bias lines up (VBNC at 95%) | 1.00 us | 2.00 us |" in text
+    assert "The step reaches -1.35 mV, more than the 0.24 mV band" in text
 
 
 def test_pending_and_unmeasured_rows_are_marked(project):
+    text = generated(project)
+    row = table_row(text, "Settling time of the model against the transistors")
+    assert row[3:6] == ["", "", ""]
+    assert row[7] == "not measured, open: the model is not built yet"
+    assert table_row(text, "Sequencer bench, failed checks")[1] == ""
+    assert table_row(text, "Sequencer bench, failed checks")[7] == "met"
+    assert "The model bench did not run in this sign-off." in text
+
+
+# the model against the transistors
+
+def test_model_pairs_show_what_the_bench_printed(project):
+    gaps = {("typical", "0"): 2.0, ("slow_hot", "0"): -3.0, ("typical", "1"): 4.0, ("slow_hot", "1"): 2.0}
+
+    def pairs(corner, mode):
+        transistors = 1.5 / (1 + float(mode))
+        return {"settle_transistor_us": transistors, "settle_model_us": transistors * (1 + gaps[corner, mode] / 100),
+                "slew_transistor_v_per_us": 1.1, "gbw_open_model_mhz": 13.0, "settle_error_pct": 1.0}
+
+    add_model_runs(project, pairs)
+    text = generated(project)
+    assert table_row(text, "settling time", "2 us")[2:] == ["1.50 us", "1.53 us", "-3.00 %", "slow_hot"]
+    assert table_row(text, "settling time", "1 us")[2:] == ["0.750 us", "0.780 us", "+4.00 %", "typical"]
+    assert "| slew rate |" not in text and "gbw" not in text
+
+
+def test_model_run_with_no_pairs_says_so(project):
+    add_model_runs(project, lambda corner, mode: {"settle_error_pct": 1.0})
+    assert "The model bench printed no such pair in this sign-off." in generated(project)
+
+
+def test_missing_model_log_fails(project):
+    add_model_runs(project, lambda corner, mode: {"settle_error_pct": 1.0})
+    (project / "run" / "spec" / "model" / "slow_hot_fast_1" / "command.log").unlink()
     result = generate(project)
-    assert result.returncode == 0, result.stderr
-    text = (project / "doc" / "datasheet.md").read_text()
-    row = performance_row(text, "Settling time of the model against the transistors")
-    assert row[2:5] == ["", "", ""]
-    assert row[6] == "not run, open: the model is not built yet"
-    assert performance_row(text, "Sequencer bench, failed checks")[6] == "met"
+    assert result.returncode != 0 and "slow_hot_fast_1/command.log: no such file" in result.stderr
 
 
 # the linearity record
 
-def write_record(folder, name, **changes):
-    record = {"corner": name, "command": f"make linearity CORNER={name}", "levels": 1024, "seed": 7,
-              "sampled_inl_mv": 0.012, "worst_step_error_mv": 0.03, "wall_seconds": 95.0, **changes}
+def write_record(folder, name, mode="2us", **changes):
+    fast = {"2us": 0, "1us": 1}[mode]
+    record = {"corner": name, "fast": fast, "window_us": 2.0 - fast, "command": f"make linearity CORNER={name}",
+              "levels": 1024, "seed": 7, "sampled_inl_mv": 0.012, "worst_step_error_mv": 0.03, "wall_seconds": 95.0,
+              **changes}
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.json").write_text(json.dumps(record))
+    (folder / f"{name}_{mode}.json").write_text(json.dumps(record))
 
 
 def test_linearity_record_absent_says_not_run(project):
-    result = generate(project)
-    assert result.returncode == 0, result.stderr
-    assert "`make linearity`) was not run" in (project / "doc" / "datasheet.md").read_text()
+    assert "It was not run for this datasheet" in generated(project)
 
 
 def test_linearity_record_present(project):
     write_record(project / "linearity", "typical")
-    result = generate(project)
-    assert result.returncode == 0, result.stderr
-    text = (project / "doc" / "datasheet.md").read_text()
-    assert "| typical | 1024 | 7 | 0.0120 mV | 0.0300 mV | 95 s | `make linearity CORNER=typical` | model |" in text
-    assert "| slow_hot | not run |" in text
+    write_record(project / "linearity", "typical", "1us", sampled_inl_mv=0.05)
+    text = generated(project)
+    assert ("| typical | 2 us | 2 us | 1024 | 7 | 0.0120 mV | 0.0300 mV | 95 s | `make linearity CORNER=typical` "
+            "| model |") in text
+    assert "| typical | 1 us | 1 us | 1024 | 7 | 0.0500 mV | 0.0300 mV |" in text
+    assert "| slow_hot | 2 us | not run |" in text
 
 
 def test_failed_linearity_record_is_shown_as_failed(project):
     write_record(project / "linearity", "slow_hot", sampled_inl_mv=None, worst_step_error_mv=None,
                  error="ngspice stopped")
-    result = generate(project)
-    assert result.returncode == 0, result.stderr
-    text = (project / "doc" / "datasheet.md").read_text()
-    assert "| slow_hot | 1024 | 7 | failed: ngspice stopped | | 95 s |" in text
+    text = generated(project)
+    assert "| slow_hot | 2 us | 2 us | 1024 | 7 | failed: ngspice stopped |  | 95 s |" in text
 
 
-@pytest.mark.parametrize("changes", [{"sampled_inl_mv": "small"}, {"corner": "slow"},
+@pytest.mark.parametrize("changes", [{"sampled_inl_mv": "small"}, {"corner": "slow"}, {"fast": 1},
                                      {"sampled_inl_mv": None}, {"error": 3}])
 def test_garbled_linearity_record_fails(project, changes):
     write_record(project / "linearity", "typical", **changes)
     result = generate(project)
     assert result.returncode != 0
-    assert "typical.json" in result.stderr
+    assert "typical_2us.json" in result.stderr
 
 
 def test_linearity_record_without_a_key_fails(project):
     write_record(project / "linearity", "typical")
-    path = project / "linearity" / "typical.json"
+    path = project / "linearity" / "typical_2us.json"
     record = json.loads(path.read_text())
     del record["worst_step_error_mv"]
     path.write_text(json.dumps(record))
@@ -240,11 +304,12 @@ def test_linearity_record_without_a_key_fails(project):
 
 # missing or garbled inputs
 
-def test_missing_report_fails(project):
-    (project / "run" / "report.json").unlink()
+@pytest.mark.parametrize("path", ["run/report.json", "run/spec/values.csv", "run/spec/table.md"])
+def test_missing_signoff_output_fails(project, path):
+    (project / path).unlink()
     result = generate(project)
     assert result.returncode != 0
-    assert "report.json: no such file" in result.stderr
+    assert f"{Path(path).name}: no such file" in result.stderr
     assert not (project / "doc" / "datasheet.md").exists()
 
 
@@ -258,7 +323,14 @@ def test_garbled_values_line_fails(project, line):
     path.write_text(path.read_text() + line + "\n")
     result = generate(project)
     assert result.returncode != 0
-    assert "values.csv: line 15" in result.stderr
+    assert "values.csv: line 35" in result.stderr
+
+
+def test_values_file_with_another_header_fails(project):
+    path = project / "run" / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("row,where,value,unit,netlist", "row,where,value"))
+    result = generate(project)
+    assert result.returncode != 0 and "values.csv: the header is not" in result.stderr
 
 
 def test_values_of_an_unknown_row_fail(project):
@@ -283,15 +355,33 @@ def test_table_of_another_configuration_fails(project):
 
 
 def test_figure_missing_from_a_log_fails(project):
-    write_log(project / "bench_runs" / "spec" / "psrr" / "slow_hot" / "run.log", {"psrr_1k_db": 58.0})
+    write_log(project / "bench_runs" / "spec" / "psrr" / "slow_hot_fast_1.0", {"psrr_1k_db": 58.0})
     result = generate(project)
     assert result.returncode != 0 and "psrr_100k_db is not printed" in result.stderr
 
 
+def test_psrr_run_missing_in_one_mode_fails(project):
+    shutil.rmtree(project / "bench_runs" / "spec" / "psrr" / "slow_hot_fast_1.0")
+    result = generate(project)
+    assert result.returncode != 0 and "no run at slow_hot fast=1" in result.stderr
+
+
+def test_current_run_missing_fails(project):
+    shutil.rmtree(project / "run" / "spec" / "supply" / "typical_fast_1_level_1.7")
+    result = generate(project)
+    assert result.returncode != 0 and "typical_fast_1_level_1.7/run.log: no such file" in result.stderr
+
+
 def test_missing_waveform_fails(project):
-    (project / "run" / "spec" / "wake" / "typical" / "wake.txt").unlink()
+    (project / "run" / "spec" / "wake" / "typical_fast_1" / "wake.txt").unlink()
     result = generate(project)
     assert result.returncode != 0 and "wake.txt: no such file" in result.stderr
+
+
+def test_wake_deck_without_counts_fails(project):
+    (project / "run" / "spec" / "wake" / "typical_fast_0" / "run.sp").write_text("kadwakebuffer wake-up\n.end\n")
+    result = generate(project)
+    assert result.returncode != 0 and "no wait_bias and wait_gate" in result.stderr
 
 
 def test_missing_layout_picture_fails(project):
@@ -301,11 +391,27 @@ def test_missing_layout_picture_fails(project):
 
 
 def test_nan_figure_fails(project):
-    write_log(project / "run" / "spec" / "wake" / "slow_hot" / "run.log", {
+    write_log(project / "run" / "spec" / "wake" / "slow_hot_fast_1", {
         "pd_low_us": 1.0, "bias_en_us": 1.25, "bias_lines_up_us": 2.0, "gate_en_us": 3.75,
         "ready_us": 7.25, "in_band_before_rdy_us": math.nan})
     result = generate(project)
     assert result.returncode != 0 and "in_band_before_rdy_us is nan" in result.stderr
+
+
+# the template
+
+def test_template_and_generator_agree_on_placeholders(tmp_path):
+    template = tmp_path / "datasheet.md.in"
+    template.write_text("# $title\n\n$table\n\n\n\n$note\n")
+    assert datasheet.fill(template, {"title": "T", "table": "| a |", "note": ""}) == "# T\n\n| a |\n\n"
+    with pytest.raises(datasheet.DatasheetError, match="'note'"):
+        datasheet.fill(template, {"title": "T", "table": "| a |"})
+    with pytest.raises(datasheet.DatasheetError, match="'extra'"):
+        datasheet.fill(template, {"title": "T", "table": "| a |", "note": "", "extra": "x"})
+
+
+def test_table_renders_a_header_and_rows():
+    assert datasheet.table(["A", "B"], [["1", 2], ["", "x"]]) == "| A | B |\n|---|---|\n| 1 | 2 |\n|  | x |"
 
 
 # small parts
@@ -347,6 +453,23 @@ def test_place_and_run_folder():
     assert datasheet.place("typical gate=0 temp=105") == "typical, gate open, 105 C"
     assert datasheet.place("typical, sigma of 30 samples") == "typical, sigma of 30 samples"
     assert datasheet.run_folder("fast_hot gate=0 temp=-40") == "fast_hot_gate_0_temp_-40"
+    assert datasheet.place("slow fast=1 level=0.5") == "slow, 1 us mode, load at 0.5 V"
+    assert datasheet.conditions("slow fast=1 level=0.5") == {"fast": "1", "level": "0.5"}
+    assert [datasheet.mode_of(where) for where in ["slow fast=1", "slow fast=0", "slow"]] == ["1", "0", "0"]
+    # a sampled row notes its sample count after a comma
+    assert datasheet.place("typical fast=1, sigma of 30 samples") == "typical, 1 us mode, sigma of 30 samples"
+    assert datasheet.conditions("typical fast=1, sigma of 30 samples") == {"fast": "1"}
+    assert [datasheet.mode_of(where) for where in ["typical fast=0, sigma of 30 samples",
+                                                   "typical fast=1, sigma of 30 samples"]] == ["0", "1"]
+
+
+def test_mode_runs_take_either_spelling_of_the_mode(tmp_path):
+    for name in ["typical_fast_0.0", "typical_fast_1", "slow_hot_fast_0", "slow_hot_fast_1.0"]:
+        (tmp_path / name).mkdir()
+    runs = datasheet.mode_runs(tmp_path, CORNERS)
+    assert runs["typical", "1"].name == "typical_fast_1" and runs["slow_hot", "1"].name == "slow_hot_fast_1.0"
+    with pytest.raises(datasheet.DatasheetError, match="no run at skewed_cold fast=0, skewed_cold fast=1"):
+        datasheet.mode_runs(tmp_path, ["skewed_cold"])
 
 
 def test_printed_figures_take_the_last_value(tmp_path):

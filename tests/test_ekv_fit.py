@@ -148,3 +148,23 @@ def test_fit_reproduces_the_sweeps(corner, device):
         if id_error_ic1 > ID_LIMIT:
             failures.append(f"{label}: ID off by {100 * id_error_ic1:.1f} % at IC 1")
     assert not failures, "\n".join(failures)
+
+
+# The fit file's rounding: parameters at four significant digits, error figures at two.
+
+def test_rounding_keeps_four_digits_and_errors_two():
+    fit = {"n": 1.18137, "vth_v": 0.586912,
+           "errors": {"ic_0.1_to_10": {"id_error_pct": 1.8063, "id_error_ic1_pct": 1.7921}}}
+    out = ekv_fit.rounded(fit)
+    assert out["n"] == 1.181
+    assert out["vth_v"] == 0.5869
+    assert out["errors"]["ic_0.1_to_10"] == {"id_error_pct": 1.8, "id_error_ic1_pct": 1.8}
+
+
+def test_rounding_of_error_figures_on_either_side_of_a_third_digit_agree():
+    # 2.255 and 2.256 came out of the same fit on two machines
+    assert ekv_fit.rounded({"errors": {"e": 2.255}}) == ekv_fit.rounded({"errors": {"e": 2.256}})
+
+
+def test_rounding_passes_integers_and_zero_through():
+    assert ekv_fit.rounded({"errors": {"count": 3, "zero": 0.0}}) == {"errors": {"count": 3, "zero": 0.0}}

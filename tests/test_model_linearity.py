@@ -12,7 +12,7 @@ from linearity import RecordError
 
 
 def pwl_points(text):
-    numbers = [float(value) for value in re.findall(r"[-+]?\d+(?:\.\d*)?(?:e[-+]?\d+)?", text.split("pwl(", 1)[1])]
+    numbers = [float(value) for value in re.findall(r"[-+]?\d+(?:\.\d*)?(?:e[-+]?\d+)?", text.split("pwl(", 1)[1].split(")", 1)[0])]
     return np.array(numbers[0::2]), np.array(numbers[1::2])
 
 
@@ -36,6 +36,19 @@ def test_each_sample_falls_at_the_end_of_its_own_window():
     assert np.interp(instants - 4.9e-6, time, value) == pytest.approx(levels)
     assert np.interp(instants[:-1] + 5e-9, time, value) != pytest.approx(levels[:-1])
     assert time[-1] == pytest.approx(instants[-1]) and np.all(np.diff(time) >= 0)
+
+
+@pytest.mark.parametrize("fast, window", [(0, 2e-6), (1, 1e-6)])
+def test_each_mode_tracks_for_its_settling_time_and_the_record_ends_at_the_last_sample(fast, window):
+    assert linearity.WINDOWS_S[fast] == window
+    levels = linearity.sequence()
+    text, instants = linearity.pwl_source(levels, linearity.WINDOWS_S[fast])
+    assert np.diff(instants) == pytest.approx(np.full(1023, window))
+    assert instants[-1] == pytest.approx(1025 * window)
+    (end,) = re.findall(r"^\.csparam record_end=(\S+)$", text, re.MULTILINE)
+    assert float(end) == pytest.approx(instants[-1], rel=1e-9)
+    time, _ = pwl_points(text)
+    assert time[-1] == pytest.approx(float(end))
 
 
 def test_sample_reads_between_points():
@@ -91,13 +104,29 @@ def test_step_error_fails_on_a_garbled_dc_sweep():
 
 
 def test_failed_run_is_recorded(tmp_path, monkeypatch):
-    def no_fit(corner):
-        raise RecordError(f"the model bench left no fit at {corner}")
+    def no_fit(corner, fast, runs, schematic):
+        raise RecordError(f"the model bench left no fit at {corner} fast={fast}")
 
     monkeypatch.setattr(linearity, "fit_folder", no_fit)
-    out = tmp_path / "typical.json"
-    assert linearity.main(["typical", "--out", str(out)]) == 1
+    out = tmp_path / "typical_1us.json"
+    assert linearity.main(["typical", "--fast", "1", "--out", str(out)]) == 1
     record = json.loads(out.read_text())
-    assert record["corner"] == "typical" and "no fit" in record["error"]
+    assert record["corner"] == "typical" and "no fit at typical fast=1" in record["error"]
+    assert record["fast"] == 1 and record["window_us"] == pytest.approx(1)
     assert record["sampled_inl_mv"] is None and record["worst_step_error_mv"] is None
     assert set(record) >= {"corner", "command", "levels", "seed", "sampled_inl_mv", "worst_step_error_mv", "wall_seconds"}
+
+
+@pytest.mark.parametrize("settings", [{"fast": "0.0"}, {}])
+def test_a_fit_from_the_other_mode_fails(tmp_path, monkeypatch, settings):
+    folder = tmp_path / "fit"
+    folder.mkdir()
+    (folder / "fit.json").write_text(json.dumps({"corner": "slow_hot", "settings": settings}))
+    monkeypatch.setattr(linearity, "fit_folder", lambda corner, fast, runs, schematic: folder)
+    with pytest.raises(RecordError, match="not fast=1"):
+        linearity.run("slow_hot", 1, tmp_path / "work")
+
+
+def test_the_mode_must_be_named():
+    with pytest.raises(SystemExit):
+        linearity.main(["typical"])

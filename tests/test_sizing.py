@@ -52,13 +52,24 @@ def test_netlist_carries_the_sizing():
 def test_units_make_the_ratios():
     netlist = netlist_devices()
     width = {name: number(params["w"]) for name, (model, params) in netlist.items()}
-    assert width["ota.xm11"] == pytest.approx(4 * width["bias.xmb3"])
-    assert width["ota.xm3"] == pytest.approx(5 * width["bias.xmb0"])
+
+    # tail halves 20 uA each from the 2 uA diode, sink halves 22 uA from the 5 uA reference
+    assert width["ota.xm11"] == pytest.approx(10 * width["bias.xmb3"])
+    assert width["ota.xm11a"] == pytest.approx(width["ota.xm11"])
+    assert width["ota.xm3"] == pytest.approx(4.4 * width["bias.xmb0"])
+    assert width["ota.xm3a"] == pytest.approx(width["ota.xm3"])
+    assert width["bias.xmb2"] == pytest.approx(0.4 * width["bias.xmb0"])
+
+    # each cascode half carries 12 uA against the replica's 2 uA
+    assert width["ota.xm5"] == pytest.approx(6 * width["bias.xmb9"])
+    assert width["ota.xm5a"] == pytest.approx(width["ota.xm5"])
 
 
 def test_budget_figures():
-    assert size.slew_current() == pytest.approx(17.5e-12 * 1.2 / 1.1e-6)
-    assert size.settling_gm() == pytest.approx(96e-6, rel=0.01)
+    assert size.slew_time("2us") == pytest.approx(17.5e-12 * 1.2 / 20e-6)
+    assert size.slew_time("1us") == pytest.approx(0.525e-6)
+    assert size.settling_gm("2us") == pytest.approx(96e-6, rel=0.01)
+    assert size.settling_gm("1us") == pytest.approx(278e-6, rel=0.01)
     assert size.pelgrom_area(4.5e-9, 0.8e-3) == pytest.approx(63.3e-12, rel=0.01)
 
 
@@ -71,13 +82,18 @@ def test_ic_search_inverts_gm_over_id():
 def test_headroom_covers_every_corner():
     rows = committed(size.HEADROOM_FILE)
     header, table = rows[0], rows[1:]
+    assert header[3:] == list(size.STACK)
     corners = {corner["name"] for corner in ekv_fit.read_corners()}
-    seen = {(row[0], float(row[1])) for row in table}
-    assert seen == {(corner, vin) for corner in corners for vin in (0.5, 1.7)}
+    seen = {(row[0], int(row[1]), float(row[2])) for row in table}
+    assert seen == {(corner, fast, vin) for corner in corners for fast in (0, 1) for vin in (0.5, 1.7)}
     short = []
     for row in table:
         floor = HEADROOM_FLOOR.get(row[0], 0)
-        for device, margin in zip(header[2:], row[2:]):
+        for device, margin in zip(header[3:], row[3:]):
             if float(margin) < floor:
-                short.append(f"{row[0]} at {row[1]} V: {device} {margin} mV")
+                short.append(f"{row[0]} fast {row[1]} at {row[2]} V: {device} {margin} mV")
     assert not short, short
+
+
+def test_headroom_lists_both_mirror_cascodes():
+    assert {"mirror_cascode", "diode_cascode"} <= set(size.STACK)

@@ -27,11 +27,28 @@ max = 5.0
 unit = "us"
 
 [[spec]]
+name = "settle_mode_2us"
+about = "Settling in the 2 us mode"
+figure = "settle.settle_us"
+max = 2.0
+unit = "us"
+at = { fast = 0 }
+
+[[spec]]
+name = "settle_mode_1us"
+about = "Settling in the 1 us mode"
+figure = "settle.settle_us"
+max = 1.0
+unit = "us"
+at = { fast = 1 }
+
+[[spec]]
 name = "inl"
 about = "INL of a DC sweep from 0.5 to 1.7 V"
 figure = "inl.inl_mv"
 max = 0.6
 unit = "mV"
+at = { fast = [0, 1] }
 
 [[spec]]
 name = "phase_margin"
@@ -39,7 +56,7 @@ about = "Phase margin with 15 pF at -40 C"
 figure = "loop.pm_deg"
 min = 60
 unit = "deg"
-at = { cload = ["15p"], temp = [-40] }
+at = { cload = ["15p"], temp = [-40], fast = [0, 1] }
 
 [[spec]]
 name = "phase_margin_open"
@@ -47,7 +64,7 @@ about = "Phase margin with the gate open at -40 C"
 figure = "loop.pm_deg"
 min = 45
 unit = "deg"
-at = { gate = 0, temp = [-40] }
+at = { gate = 0, temp = [-40], fast = [0, 1] }
 
 [[spec]]
 name = "wake_time"
@@ -55,6 +72,7 @@ about = "PD low to RDY"
 figure = "wake.wake_us"
 max = 10
 unit = "us"
+at = { fast = [0, 1] }
 
 [[spec]]
 name = "model_agreement"

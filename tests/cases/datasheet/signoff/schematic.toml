@@ -11,3 +11,12 @@ figure = "inl.offset_mid_mv"
 min = -1.0
 max = 1.0
 unit = "mV"
+
+[[spec]]
+name = "sleep_step"
+about = "Step left on the held load by sleep entry (our own row)"
+figure = "supply.sleep_step_mv"
+min = -0.24
+max = 0.24
+unit = "mV"
+at = { level = [0.5, 1.7], fast = [0, 1] }
