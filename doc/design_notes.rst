@@ -497,3 +497,10 @@ and the fault cuts that to a quarter, so each of its transistor and model record
 times as long. The other faults were done within 4 min. The linearity records took 5.3 min, as
 each refits the model before its record. Cutting the fault's time (a short command of our own on
 the fitted slew current, or a record length that does not grow with the fault) is not built yet.
+
+The slew-current rows now read a bench of their own, ``model_drive``, which runs the model
+bench's drive fit alone (``scripts/model_bench.py --drive``): one DC sweep and one short AC run
+at each corner, which a faulty tail leaves as short as a sound one. It prints the same
+``islew_ua`` that the card takes, so the rows judge the same figure as before. On a scratch copy
+with the tail patch applied it printed 5.26 uA at typical in the 2 us mode (``signoff sim``, one
+corner), against 20.66 uA at slow_hot on the sound core. The whole run's time is in the README.

@@ -153,7 +153,8 @@ the case is on the open list in ``signoff/pending``.
      - A second entry for the same patch is aimed at a figure of the model alone (a goal on
        the fitted slew current, or a short command of our own), which passes on a clean copy.
      - The entry single_tail_unit_model_slew aims the same patch at the project's own
-       slew-current row of the fitted model.
+       slew-current row of the fitted model, which the bench model_drive prints from the drive
+       fit alone.
    * - 17
      - The sign-off's values file says schematic for a bench whenever any of its cells has no
        layout. A datasheet built from it would publish the extracted core's settling as a

@@ -236,6 +236,17 @@ def run_drive(folder, header, netlist):
     return drive
 
 
+def drive_figures(drive):
+    """The drive fit's figures: the slew current and the transconductance that the card takes from it."""
+    return {
+        "islew_ua": drive["islew"] * 1e6,
+        "islew_source_ua": drive["islew_source"] * 1e6,
+        "islew_sink_ua": drive["islew_sink"] * 1e6,
+        "ctail_pf": drive["ctail"] * 1e12,
+        "gm_drive_us": drive["gm"] * 1e6,
+    }
+
+
 def run_loop(folder, header, netlist, model=None):
     closed, opened = simulate(folder, "loop", localize(bench("model_loop"), header, netlist, model),
                               ["loop_closed.txt", "loop_open.txt"])
@@ -373,12 +384,8 @@ def fit_and_compare(work, header, netlist, osdi, corner, fast):
     wide_difference = np.abs(model_wide_vout - wide_vout)
     figures = {
         # fitted parameters
-        "islew_ua": islew * 1e6,
-        "islew_source_ua": drive["islew_source"] * 1e6,
-        "islew_sink_ua": drive["islew_sink"] * 1e6,
-        "ctail_pf": drive["ctail"] * 1e12,
+        **drive_figures(drive),
         "gm_us": loop["gm"] * 1e6,
-        "gm_drive_us": drive["gm"] * 1e6,
         "a0_db": 20 * math.log10(loop["a0"]),
         "fp2_mhz": loop["fp2"] * 1e-6,
         "c_pf": capacitance * 1e12,
@@ -435,11 +442,19 @@ def fit_and_compare(work, header, netlist, osdi, corner, fast):
     return parameters, figures
 
 
-def main():
+def main(arguments):
+    if arguments not in ([], ["--drive"]):
+        print("usage: model_bench.py [--drive]", file=sys.stderr)
+        return 2
     try:
         work, header, netlist, corner = signoff_environment()
         work = Path(work)
         fast = header_mode(header)
+        if arguments == ["--drive"]:
+            # the slew current alone, which a faulty tail leaves as cheap to fit as a sound one
+            for name, value in drive_figures(run_drive(work / "transistor", header, netlist)).items():
+                print(f"{name} = {value:.6g}")
+            return 0
         osdi = compiled_model()
         parameters, figures = fit_and_compare(work, header, netlist, osdi, corner, fast)
     except (BenchError, measure.MeasureError) as error:
@@ -465,4 +480,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

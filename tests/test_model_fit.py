@@ -362,3 +362,16 @@ def test_bench_outside_signoff_fails():
     result = subprocess.run([sys.executable, str(ROOT / "scripts" / "model_bench.py")],
                             capture_output=True, text=True, env=environment)
     assert result.returncode != 0 and "SIGNOFF_DIR" in result.stderr and not result.stdout
+
+
+def test_drive_bench_outside_signoff_fails():
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "model_bench.py"), "--drive"],
+                            capture_output=True, text=True, env=environment)
+    assert result.returncode != 0 and "SIGNOFF_DIR" in result.stderr and not result.stdout
+
+
+def test_bench_with_an_unknown_argument_fails():
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "model_bench.py"), "--drives"],
+                            capture_output=True, text=True)
+    assert result.returncode == 2 and "usage" in result.stderr and not result.stdout
