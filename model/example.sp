@@ -55,7 +55,6 @@ rsource step vin 50
 xbuffer vdda vddd 0 ibias vin vout bias_en gate_en fast_en kadwakebuffer_model
 cload vout 0 15p
 
-
 .options reltol=1e-5 method=gear
 .control
 save v(vout) v(vin) i(vdda)

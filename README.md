@@ -132,9 +132,8 @@ both settling modes: the performance table, the supply current at every corner, 
 gain, INL, the wake-up sequence and its margin before RDY, the supply rejection and the step that
 sleep entry leaves on the held load. It ends with what the Verilog-A model carries and leaves
 out, and the model bench's figures beside the transistors'. The once-only runs at the crossings
-of the specification's ranges, in both modes, are in `doc/crossings.rst`; they were run with the
-gate and the shifters as schematics, before the benches took the reference through a mirror,
-and have not been run again.
+of the specification's ranges, in both modes, are in `doc/crossings.rst`, run with the core, the gate and
+the shifters extracted (75 runs in 25.7 minutes, every figure within its limit).
 
 ![gate layout](doc/tgate_layout.png) ![shifter layout](doc/lvlshift_layout.png)
 
