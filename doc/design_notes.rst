@@ -504,3 +504,10 @@ at each corner, which a faulty tail leaves as short as a sound one. It prints th
 ``islew_ua`` that the card takes, so the rows judge the same figure as before. On a scratch copy
 with the tail patch applied it printed 5.26 uA at typical in the 2 us mode (``signoff sim``, one
 corner), against 20.66 uA at slow_hot on the sound core. The whole run's time is in the README.
+
+The linearity records each ran the model bench again before the record, and took 5.3 min side by
+side. In CI they now take the fits that the sign-off's model bench has just made at the same
+corner and mode (``make linearity LINEARITY_FITS=build/signoff/kadwakebuffer``), which are also
+the fits that ``make cards-check`` compares. On the fit of a ``signoff sim`` model run at slow_hot
+in the 1 us mode, ``scripts/linearity.py slow_hot --fast 1 --fits`` took 170 s and gave the same
+sampled INL (0.06375 mV) and worst step error (-0.06858 mV) as the record that fitted its own.

@@ -36,11 +36,14 @@ example: $(MODEL_OSDI) | $(READY)
 
 # Each corner and mode is fitted by the model bench first, in folders of its own, so the records run
 # side by side, one ngspice thread each; a failed one is recorded and the others go on.
+# LINEARITY_FITS names a sign-off run whose model bench has fitted them already, as in CI.
+LINEARITY_FITS ?=
+
 linearity: $(MODEL_OSDI) $(LAYOUT_GDS) | $(READY)
 	@status=0; pids=""; \
 	for corner in $(LINEARITY_CORNERS); do \
 		for fast in $(LINEARITY_MODES); do \
-			$(PYTHON) scripts/linearity.py $$corner --fast $$fast & pids="$$pids $$!"; \
+			$(PYTHON) scripts/linearity.py $$corner --fast $$fast $(if $(LINEARITY_FITS),--fits $(LINEARITY_FITS)) & pids="$$pids $$!"; \
 		done; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \

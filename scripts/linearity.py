@@ -126,8 +126,28 @@ def fit_folder(corner, fast, runs, schematic=False):
     return fits[0].parent
 
 
-def run(corner, fast, work, schematic=False):
-    fit_path = fit_folder(corner, fast, work / "fit", schematic) / "fit.json"
+def signoff_fit(run, corner, fast):
+    """The folder of the fit that a sign-off run's model bench made at the corner and mode."""
+    folder = Path(run) / "spec" / "model"
+    found = []
+    for path in sorted(folder.glob("*/fit.json")):
+        try:
+            record = json.loads(path.read_text())
+            fitted = (record["corner"], float(record["settings"]["fast"]))
+        except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+            raise RecordError(f"{path}: no corner and mode ({error})") from None
+        if fitted == (corner, float(fast)):
+            found.append(path.parent)
+    if len(found) != 1:
+        raise RecordError(f"{folder} holds {len(found)} fits at {corner} fast={fast}")
+    return found[0]
+
+
+def run(corner, fast, work, schematic=False, fits=None):
+    if fits is None:
+        fit_path = fit_folder(corner, fast, work / "fit", schematic) / "fit.json"
+    else:
+        fit_path = signoff_fit(fits, corner, fast) / "fit.json"
     fit = json.loads(fit_path.read_text())
     if fit.get("corner") != corner:
         raise RecordError(f"{fit_path} was fitted at {fit.get('corner')}, not {corner}")
@@ -173,8 +193,11 @@ def main(argv=None):
     parser.add_argument("--fast", type=int, choices=sorted(WINDOWS_S), required=True,
                         help="settling mode, 0 for 2 us and 1 for 1 us, as FAST_EN")
     parser.add_argument("--schematic", action="store_true", help="fit the model to the schematic core, not the drawn one")
+    parser.add_argument("--fits", help="take the model bench's fit from this sign-off run folder instead of fitting again")
     parser.add_argument("--out", help="record file (default build/linearity/CORNER_MODE.json, MODE 2us or 1us)")
     args = parser.parse_args(argv)
+    if args.fits and args.schematic:
+        parser.error("--fits takes the sign-off's own fit, so it can't be combined with --schematic")
     name = f"{args.corner}_{mode_name(args.fast)}"
     out = Path(args.out) if args.out else ROOT / "build" / "linearity" / f"{name}.json"
 
@@ -186,6 +209,7 @@ def main(argv=None):
         "seed": SEED,
         "window_us": WINDOWS_S[args.fast] * 1e6,
         "fitted_to": "schematic" if args.schematic else "extracted",
+        "fit": f"the model bench of {args.fits}" if args.fits else "the model bench, run for this record",
         "inl_line": INL_LINE,
         "step_error": "sampled output against the model's own DC output at the same level",
         "sampled_inl_mv": None,
@@ -195,7 +219,7 @@ def main(argv=None):
     started = clock.monotonic()
     status = 0
     try:
-        record.update(run(args.corner, args.fast, out.parent / name, args.schematic))
+        record.update(run(args.corner, args.fast, out.parent / name, args.schematic, args.fits))
     except (RecordError, BenchError, measure.MeasureError, OSError, KeyError, ValueError) as error:
         record["error"] = str(error)
         print(f"linearity {name}: {error}", file=sys.stderr)

@@ -130,3 +130,43 @@ def test_a_fit_from_the_other_mode_fails(tmp_path, monkeypatch, settings):
 def test_the_mode_must_be_named():
     with pytest.raises(SystemExit):
         linearity.main(["typical"])
+
+
+# the sign-off's own fits
+
+def write_fit(folder, corner, fast):
+    folder.mkdir(parents=True)
+    (folder / "fit.json").write_text(json.dumps({"corner": corner, "settings": {"fast": fast}}))
+
+
+def test_signoff_fit_picks_the_corner_and_mode(tmp_path):
+    model = tmp_path / "spec" / "model"
+    write_fit(model / "run_a", "typical", "1")
+    write_fit(model / "run_b", "typical", "0")
+    write_fit(model / "run_c", "slow_hot", "0.0")
+    assert linearity.signoff_fit(tmp_path, "typical", 0) == model / "run_b"
+    assert linearity.signoff_fit(tmp_path, "typical", 1) == model / "run_a"
+    assert linearity.signoff_fit(tmp_path, "slow_hot", 0) == model / "run_c"
+
+
+def test_signoff_fit_fails_without_one_or_with_two(tmp_path):
+    model = tmp_path / "spec" / "model"
+    write_fit(model / "run_a", "typical", "0")
+    write_fit(model / "run_b", "typical", "0")
+    with pytest.raises(RecordError, match="holds 0 fits at slow_hot"):
+        linearity.signoff_fit(tmp_path, "slow_hot", 0)
+    with pytest.raises(RecordError, match="holds 2 fits at typical"):
+        linearity.signoff_fit(tmp_path, "typical", 0)
+
+
+def test_signoff_fit_fails_on_a_garbled_fit(tmp_path):
+    folder = tmp_path / "spec" / "model" / "run_a"
+    folder.mkdir(parents=True)
+    (folder / "fit.json").write_text("{\"corner\": \"typical\"")
+    with pytest.raises(RecordError, match="no corner and mode"):
+        linearity.signoff_fit(tmp_path, "typical", 0)
+
+
+def test_fits_and_schematic_together_are_refused():
+    with pytest.raises(SystemExit):
+        linearity.main(["typical", "--fast", "0", "--fits", "build/signoff/kadwakebuffer", "--schematic"])

@@ -220,7 +220,9 @@ mode (by default typical and slow_hot, both modes, four records): the levels spa
 in a shuffled order from a fixed seed, each tracked with the gate closed for the mode's settling
 time (2 us or 1 us) and sampled at the end of its window. It writes
 `build/linearity/CORNER_2us.json` and `CORNER_1us.json`, and the datasheet shows the sampled INL
-and the worst step error of each. In the clean-clone CI run:
+and the worst step error of each. It fits the model at each corner first, unless
+`LINEARITY_FITS=build/signoff/kadwakebuffer` names a sign-off run whose model bench has fitted it
+already, as CI does. In the clean-clone CI run:
 
 | Corner | Mode | Window | Sampled INL | Worst step error |
 |---|---|---|---|---|
@@ -264,7 +266,7 @@ make test
 | `make example` | runs the example deck on the model and the typical card, and prints its settling time |
 | `make cards` | copies the model cards of every corner and mode from the last sign-off run into `model/cards/` |
 | `make cards-check` | fails when a committed card is missing or differs from the last sign-off run's |
-| `make linearity` | the 1024-level sampling record on the model, each corner in both modes, the four records side by side (about 5 minutes) |
+| `make linearity` | the 1024-level sampling record on the model, each corner in both modes, the four records side by side (about 5 minutes, 3 with `LINEARITY_FITS`) |
 | `make flow` | the sequencer through the stock OpenROAD flow at 50 MHz into `build/flow`, and its slacks (about a minute) |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last sign-off, after the supply rejection bench at every corner in both modes (about 35 s) |
 | `make test` | the pytest suite |
