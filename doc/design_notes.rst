@@ -414,7 +414,8 @@ Raising the trip is the easy half. With the detector's NMOS at 0.3/10 um in seri
 0.3/5 um in place of 1/0.6 um, a DC sweep of the detector alone puts the trip at 0.76 V
 (slow_hot) to 0.99 V (skewed_cold), 86 mV under the 1.08 V of skewed_cold. But once the
 detector has cleared the latch, out falls and takes the detector's supply with it, and the input
-at 0.7 V pulls the latch again. Three attempts at a memory that keeps the shifter off failed:
+at 0.7 V pulls the latch again. Three attempts at a memory that keeps the shifter off failed, and
+a fourth without one:
 
 1. A lockout latch set by the detector, which cut the set path, with the detector still clearing
    the main latch itself. The main latch cleared and out fell before the lockout had flipped, so
@@ -433,12 +434,42 @@ at 0.7 V pulls the latch again. Three attempts at a memory that keeps the shifte
    the core and of the model with the lockout locked (skewed_cold, 1 us mode, 105 C) or half-way
    at 1.3 V (typical). An operating point by ngspice's transient start-up settled it armed, but
    the loop decks close their loop through 1e9 H, which no transient start-up settles.
+4. A static gate with no second state at VDDD's levels. A node ``brown`` is pulled up from VDDA
+   through a 0.3/10 um diode, a 0.3/3 um PMOS on VDDD and a switch on ``in_b``, and held low by
+   three 0.3/10 um NMOS on VDDD in series. ``in_b`` is a ratioed copy of the input (6/0.6 um NMOS
+   against a 0.3/10 um PMOS), so the gate draws only while the input is high. Two inverters fed
+   from the diode first turn off a 6/0.6 um NMOS in series with xm1 (``armed``) and then clear the
+   latch (``cleared``), so nothing fights. Drawn in the present manner (DRC, LVS and extraction
+   clean, 5103 um2 against 2142 um2) and extracted, it met brownout_draw at every corner, with
+   7.97 nA (typical), 3.33 nA (slow), 20.2 nA (slow_hot), 23.5 nA (fast_hot) and 2.16 nA
+   (skewed_cold), vddd_loss_off_us of 0 to 0.77 us and rising delays of 2.6 to 6.1 ns. But the trip
+   moves by 0.2 V over the corners, about 0.12 V of it with VDDA from 3.0 to 3.6 V, so at
+   skewed_cold ``brown`` already sits at 0.91 V with VDDD at 1.08 V, and an earlier sizing tripped
+   there at 1.0 V (schematic). The trip costs a 69 to 167 uA peak, the falling delay grew to 14 to
+   23 ns and the off draw 2.5 us after the input falls to 3.5 to 6.5 nA. Worse, the loop decks at
+   typical and slow, mostly at -40 C, no longer reached their operating point. Gmin and source
+   stepping failed and the transient start-up left OUTA at 3.30 V, and the model's drive deck lost
+   its fit. With the cut's gate tied to VDDA the extracted loop deck converged, so it is that gate,
+   fed from the diode at a few nanoamps, which gmin stepping holds low while the core settles. A
+   1/0.5 um PMOS in the first inverter mended that deck on the schematic but not extracted, and an
+   inverter on VDDA with a restorer on ``cleared``, which could drive the cut hard, did not converge
+   on the schematic even with the cut tied open.
 
-The shifter is as it was before these attempts. Any memory that keeps a browned-out shifter off
-without drawing is a latch whose locked state is also a DC solution with the input high, and
-telling 0.7 V from 1.08 V on the input without a latch takes a comparator that draws more than
-30 nA in power-down. A fix needs either such a reference or benches that reach their operating
-point from a sleep, and it is left open.
+The figures of attempt 4 come from ``signoff sim signoff/kadwakebuffer.toml lvlshift --corner NAME``
+after ``make layout``, and from the inl, loop and model_drive benches of the same configuration at
+typical in the 2 us mode (extracted). Before the layout, an earlier sizing (0.3/5 um on VDDD and
+0.3/2 um inverter PMOS) ran the inl, loop, supply and model_drive benches at typical and slow in
+both modes, on a scratch copy whose configuration simulated the shifter's schematic. INL, active
+and power-down current were met there (49.7 and 93.1 uA, 3.2 nA at typical), and the loop and drive
+decks failed as above. The other corners were not run, and the convergence trials were
+``ngspice -b`` runs on copies of the loop deck's run folder.
+
+The shifter is as it was before these attempts. Attempt 4 shows that a static gate on the input
+and VDDD keeps a browned-out shifter off within 30 nA without a second state. But a cut in the set
+path needs a gate driven hard from VDDA, and with a pull-up of some nanoamps the tripped level of
+``brown`` stays a diode drop under VDDA, so an inverter on VDDA draws, and restoring it to VDDA is
+feedback again. A fix needs either such a cut that draws nothing once tripped, or benches that
+reach their operating point from a sleep, and the row stays open.
 
 The same work moved two bench details that stay. The wake bench's asleep operating point failed at
 typical with the gate or the shifters extracted ("trouble with node ibias"), and the supply bench's
