@@ -435,41 +435,57 @@ a fourth without one:
    at 1.3 V (typical). An operating point by ngspice's transient start-up settled it armed, but
    the loop decks close their loop through 1e9 H, which no transient start-up settles.
 4. A static gate with no second state at VDDD's levels. A node ``brown`` is pulled up from VDDA
-   through a 0.3/10 um diode, a 0.3/3 um PMOS on VDDD and a switch on ``in_b``, and held low by
-   three 0.3/10 um NMOS on VDDD in series. ``in_b`` is a ratioed copy of the input (6/0.6 um NMOS
-   against a 0.3/10 um PMOS), so the gate draws only while the input is high. Two inverters fed
-   from the diode first turn off a 6/0.6 um NMOS in series with xm1 (``armed``) and then clear the
-   latch (``cleared``), so nothing fights. Drawn in the present manner (DRC, LVS and extraction
-   clean, 5103 um2 against 2142 um2) and extracted, it met brownout_draw at every corner, with
-   7.97 nA (typical), 3.33 nA (slow), 20.2 nA (slow_hot), 23.5 nA (fast_hot) and 2.16 nA
-   (skewed_cold), vddd_loss_off_us of 0 to 0.77 us and rising delays of 2.6 to 6.1 ns. But the trip
-   moves by 0.2 V over the corners, about 0.12 V of it with VDDA from 3.0 to 3.6 V, so at
-   skewed_cold ``brown`` already sits at 0.91 V with VDDD at 1.08 V, and an earlier sizing tripped
-   there at 1.0 V (schematic). The trip costs a 69 to 167 uA peak, the falling delay grew to 14 to
-   23 ns and the off draw 2.5 us after the input falls to 3.5 to 6.5 nA. Worse, the loop decks at
-   typical and slow, mostly at -40 C, no longer reached their operating point. Gmin and source
-   stepping failed and the transient start-up left OUTA at 3.30 V, and the model's drive deck lost
-   its fit. With the cut's gate tied to VDDA the extracted loop deck converged, so it is that gate,
-   fed from the diode at a few nanoamps, which gmin stepping holds low while the core settles. A
-   1/0.5 um PMOS in the first inverter mended that deck on the schematic but not extracted, and an
-   inverter on VDDA with a restorer on ``cleared``, which could drive the cut hard, did not converge
-   on the schematic even with the cut tied open.
+   through a 0.3/10 um diode, a 0.3/2 um PMOS on VDDD and a switch on ``in_b``, and held low by
+   three 0.3/10 um NMOS on VDDD in series. ``in_b`` is a ratioed copy of the input (a 6/0.6 um
+   NMOS on the input against a 0.3/10 um PMOS fed from a diode of its own), so the gate draws only
+   while the input is high. Two inverters fed from the first diode sharpen ``brown`` into
+   ``cleared``, which clears the latch. The first version also cut the set path with a 6/0.6 um
+   NMOS in series with xm1, on the first inverter's output. It met the draw at every corner
+   extracted, but the loop decks at typical and slow no longer reached their operating point (OUTA
+   at 3.30 V after the transient start-up) and the model's drive deck lost its fit. With the cut's
+   gate tied to VDDA the extracted loop deck converged, so gmin stepping had held that gate, fed at
+   nanoamps, low while the core settled. The second version leaves the set path as it was and feeds
+   xm1's gate from the input through a 2/0.5 um PMOS with its body on VDDD, which ``cleared`` turns
+   off while a 1/0.6 um NMOS grounds the gate. Drawn in the present manner (DRC and LVS clean,
+   6783 um2 against 2142 um2) and extracted, it met brownout_draw at every corner.
+
+   =========== ======== ============ ========== =========== ======= ======== ============
+   Corner      Draw     VDDD loss    Rise delay Fall delay  On draw Off draw brown at VDDD
+   =========== ======== ============ ========== =========== ======= ======== ============
+   typical     8.2 nA   0.33 us      4.2 ns     11.5 ns     78 nA   3.7 nA   0.07 V
+   slow        3.5 nA   0.86 us      7.1 ns     14.9 ns     10 nA   2.6 nA   0.01 V
+   slow_hot    14.6 nA  0.78 us      7.4 ns     19.9 ns     41 nA   5.2 nA   0.06 V
+   fast_hot    23.6 nA  0.15 us      3.2 ns     10.9 ns     195 nA  5.1 nA   0.17 V
+   skewed_cold 2.3 nA   0 us         5.8 ns     13.1 ns     300 nA  4.5 nA   0.97 V
+   =========== ======== ============ ========== =========== ======= ======== ============
+
+   The off draw is taken 2.5 us after the input falls (0.05 to 0.21 nA on the shifter as built),
+   and the trip costs a 74 to 131 uA peak. The trip moves by about 0.2 V over the corners, 0.12 V
+   of it with VDDA from 3.0 to 3.6 V, so ``brown`` already sits at 0.97 V at skewed_cold's 1.08 V.
+   At typical in both modes, and at slow and slow_hot where run, the loop, supply and INL benches
+   met their rows with figures like those of the shifter as built (the same phase margins at
+   typical, 93.18 against 93.0 uA of active current, 3.7 against 2.7 nA of power-down). But at
+   slow the INL deck in the 1 us mode found no operating point at all (gmin, source and transient
+   stepping failed) and the drive deck in the 2 us mode lost its fit again. On copies of that INL
+   deck, dynamic gmin stepping failed with two or three of the shifters on the new netlist, also
+   with the gate's clear or its pull-up tied off or with xm1 back on the input, and passed with all
+   three as built. That points at the gate's nodes, biased at femtoamps when cold, rather than at
+   its logic.
 
 The figures of attempt 4 come from ``signoff sim signoff/kadwakebuffer.toml lvlshift --corner NAME``
-after ``make layout``, and from the inl, loop and model_drive benches of the same configuration at
-typical in the 2 us mode (extracted). Before the layout, an earlier sizing (0.3/5 um on VDDD and
-0.3/2 um inverter PMOS) ran the inl, loop, supply and model_drive benches at typical and slow in
-both modes, on a scratch copy whose configuration simulated the shifter's schematic. INL, active
-and power-down current were met there (49.7 and 93.1 uA, 3.2 nA at typical), and the loop and drive
-decks failed as above. The other corners were not run, and the convergence trials were
-``ngspice -b`` runs on copies of the loop deck's run folder.
+after ``make layout``, and ``signoff sim signoff/kadwakebuffer.toml BENCH --corner NAME --at fast=N``
+for the inl, loop, supply and model_drive benches (extracted). The second version ran those at
+typical and slow in both modes and at slow_hot (supply in the 2 us mode only), and the run was
+stopped there once slow had failed, so fast_hot and skewed_cold were not run. The first version ran
+them at typical in the 2 us mode extracted, and as an earlier sizing at typical and slow on a
+scratch copy whose configuration simulated the shifter's schematic. The convergence trials were
+``ngspice -b`` runs on copies of the decks' run folders.
 
 The shifter is as it was before these attempts. Attempt 4 shows that a static gate on the input
-and VDDD keeps a browned-out shifter off within 30 nA without a second state. But a cut in the set
-path needs a gate driven hard from VDDA, and with a pull-up of some nanoamps the tripped level of
-``brown`` stays a diode drop under VDDA, so an inverter on VDDA draws, and restoring it to VDDA is
-feedback again. A fix needs either such a cut that draws nothing once tripped, or benches that
-reach their operating point from a sleep, and the row stays open.
+and VDDD keeps a browned-out shifter off within 30 nA at every corner without a second state, but
+its nanoamp nodes are enough to make the benches' operating points fail at slow. A fix needs either
+such a gate whose nodes stay well defined under gmin stepping when cold, or benches that reach
+their operating point from a sleep, and the row stays open.
 
 The same work moved two bench details that stay. The wake bench's asleep operating point failed at
 typical with the gate or the shifters extracted ("trouble with node ibias"), and the supply bench's
