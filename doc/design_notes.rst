@@ -414,7 +414,8 @@ Raising the trip is the easy half. With the detector's NMOS at 0.3/10 um in seri
 0.3/5 um in place of 1/0.6 um, a DC sweep of the detector alone puts the trip at 0.76 V
 (slow_hot) to 0.99 V (skewed_cold), 86 mV under the 1.08 V of skewed_cold. But once the
 detector has cleared the latch, out falls and takes the detector's supply with it, and the input
-at 0.7 V pulls the latch again. Three attempts at a memory that keeps the shifter off failed:
+at 0.7 V pulls the latch again. Three attempts at a memory that keeps the shifter off failed, and
+a fourth without one:
 
 1. A lockout latch set by the detector, which cut the set path, with the detector still clearing
    the main latch itself. The main latch cleared and out fell before the lockout had flipped, so
@@ -433,12 +434,58 @@ at 0.7 V pulls the latch again. Three attempts at a memory that keeps the shifte
    the core and of the model with the lockout locked (skewed_cold, 1 us mode, 105 C) or half-way
    at 1.3 V (typical). An operating point by ngspice's transient start-up settled it armed, but
    the loop decks close their loop through 1e9 H, which no transient start-up settles.
+4. A static gate with no second state at VDDD's levels. A node ``brown`` is pulled up from VDDA
+   through a 0.3/10 um diode, a 0.3/2 um PMOS on VDDD and a switch on ``in_b``, and held low by
+   three 0.3/10 um NMOS on VDDD in series. ``in_b`` is a ratioed copy of the input (a 6/0.6 um
+   NMOS on the input against a 0.3/10 um PMOS fed from a diode of its own), so the gate draws only
+   while the input is high. Two inverters fed from the first diode sharpen ``brown`` into
+   ``cleared``, which clears the latch. The first version also cut the set path with a 6/0.6 um
+   NMOS in series with xm1, on the first inverter's output. It met the draw at every corner
+   extracted, but the loop decks at typical and slow no longer reached their operating point (OUTA
+   at 3.30 V after the transient start-up) and the model's drive deck lost its fit. With the cut's
+   gate tied to VDDA the extracted loop deck converged, so gmin stepping had held that gate, fed at
+   nanoamps, low while the core settled. The second version leaves the set path as it was and feeds
+   xm1's gate from the input through a 2/0.5 um PMOS with its body on VDDD, which ``cleared`` turns
+   off while a 1/0.6 um NMOS grounds the gate. Drawn in the present manner (DRC and LVS clean,
+   6783 um2 against 2142 um2) and extracted, it met brownout_draw at every corner.
 
-The shifter is as it was before these attempts. Any memory that keeps a browned-out shifter off
-without drawing is a latch whose locked state is also a DC solution with the input high, and
-telling 0.7 V from 1.08 V on the input without a latch takes a comparator that draws more than
-30 nA in power-down. A fix needs either such a reference or benches that reach their operating
-point from a sleep, and it is left open.
+   =========== ======== ============ ========== =========== ======= ======== ============
+   Corner      Draw     VDDD loss    Rise delay Fall delay  On draw Off draw brown at VDDD
+   =========== ======== ============ ========== =========== ======= ======== ============
+   typical     8.2 nA   0.33 us      4.2 ns     11.5 ns     78 nA   3.7 nA   0.07 V
+   slow        3.5 nA   0.86 us      7.1 ns     14.9 ns     10 nA   2.6 nA   0.01 V
+   slow_hot    14.6 nA  0.78 us      7.4 ns     19.9 ns     41 nA   5.2 nA   0.06 V
+   fast_hot    23.6 nA  0.15 us      3.2 ns     10.9 ns     195 nA  5.1 nA   0.17 V
+   skewed_cold 2.3 nA   0 us         5.8 ns     13.1 ns     300 nA  4.5 nA   0.97 V
+   =========== ======== ============ ========== =========== ======= ======== ============
+
+   The off draw is taken 2.5 us after the input falls (0.05 to 0.21 nA on the shifter as built),
+   and the trip costs a 74 to 131 uA peak. The trip moves by about 0.2 V over the corners, 0.12 V
+   of it with VDDA from 3.0 to 3.6 V, so ``brown`` already sits at 0.97 V at skewed_cold's 1.08 V.
+   At typical in both modes, and at slow and slow_hot where run, the loop, supply and INL benches
+   met their rows with figures like those of the shifter as built (the same phase margins at
+   typical, 93.18 against 93.0 uA of active current, 3.7 against 2.7 nA of power-down). But at
+   slow the INL deck in the 1 us mode found no operating point at all (gmin, source and transient
+   stepping failed) and the drive deck in the 2 us mode lost its fit again. On copies of that INL
+   deck, dynamic gmin stepping failed with two or three of the shifters on the new netlist, also
+   with the gate's clear or its pull-up tied off or with xm1 back on the input, and passed with all
+   three as built. That points at the gate's nodes, biased at femtoamps when cold, rather than at
+   its logic.
+
+The figures of attempt 4 come from ``signoff sim signoff/kadwakebuffer.toml lvlshift --corner NAME``
+after ``make layout``, and ``signoff sim signoff/kadwakebuffer.toml BENCH --corner NAME --at fast=N``
+for the inl, loop, supply and model_drive benches (extracted). The second version ran those at
+typical and slow in both modes and at slow_hot (supply in the 2 us mode only), and the run was
+stopped there once slow had failed, so fast_hot and skewed_cold were not run. The first version ran
+them at typical in the 2 us mode extracted, and as an earlier sizing at typical and slow on a
+scratch copy whose configuration simulated the shifter's schematic. The convergence trials were
+``ngspice -b`` runs on copies of the decks' run folders.
+
+The shifter is as it was before these attempts. Attempt 4 shows that a static gate on the input
+and VDDD keeps a browned-out shifter off within 30 nA at every corner without a second state, but
+its nanoamp nodes are enough to make the benches' operating points fail at slow. A fix needs either
+such a gate whose nodes stay well defined under gmin stepping when cold, or benches that reach
+their operating point from a sleep, and the row stays open.
 
 The same work moved two bench details that stay. The wake bench's asleep operating point failed at
 typical with the gate or the shifters extracted ("trouble with node ibias"), and the supply bench's
