@@ -113,7 +113,10 @@ With VDDD falling slowly under an awake buffer, the shifters' VDDD-loss detector
 from 0.7 V to 0 V, and at every corner its output is still high at one or more of those levels
 (charge from the start of the fall 0.19 to 0.88 pC, peak 1.1 to 2.5 uA). A lockout latch that
 kept the draw to 0.04 to 0.23 nA was built and taken out again, because its locked state is also
-a DC solution that the benches' operating points found; the design notes give the three attempts.
+a DC solution that the benches' operating points found. A static gate on the input and VDDD,
+with no second state, met the draw at every corner with the shifter extracted (2.3 to 23.6 nA),
+but its weakly biased nodes left the loop, INL and drive decks without an operating point at
+slow, so it was not adopted either. The design notes give the four attempts.
 Hold the enables low while VDDD is below 1.08 V.
 
 Every other planted fault is caught: the tail with its fixed half of one unit by settling (5.07
