@@ -558,3 +558,7 @@ corner and mode (``make linearity LINEARITY_FITS=build/signoff/kadwakebuffer``),
 the fits that ``make cards-check`` compares. On the fit of a ``signoff sim`` model run at slow_hot
 in the 1 us mode, ``scripts/linearity.py slow_hot --fast 1 --fits`` took 170 s and gave the same
 sampled INL (0.06375 mV) and worst step error (-0.06858 mV) as the record that fitted its own.
+
+With both changes, the next clean-clone run of ``.ci/run`` was green in 25 min 51 s. The buffer's
+planted faults took 290 s, the tail fault's entry on the slew current among them, and the four
+linearity records 184 to 198 s each, side by side, with the same figures as before.

@@ -53,7 +53,7 @@ from OUTA to VOUT lands on the held load at sleep entry.
 ## Results
 
 Figures from the last clean-clone run of `.ci/run` on 2026-12-25 (8 cores, empty HOME, green in
-40 min 12 s; a run before it on the same design gave the same figures in 33 min 33 s), which ran `signoff run` on `signoff/core.toml`, `signoff/tgate.toml`,
+25 min 51 s), which ran `signoff run` on `signoff/core.toml`, `signoff/tgate.toml`,
 `signoff/lvlshift.toml` and `signoff/kadwakebuffer.toml` at the five corners of the
 specification (typical, slow, slow_hot, fast_hot, skewed_cold). Each row gives the worst value
 over the corners and conditions that it names, in each settling mode, and where it fell. The
@@ -120,14 +120,12 @@ slow, so it was not adopted either. The design notes give the four attempts.
 Hold the enables low while VDDD is below 1.08 V.
 
 Every other planted fault is caught: the tail with its fixed half of one unit by settling (5.07
-to 6.30 us) and by the model's slew current (5.19 to 5.35 uA), the tail's pass device on `fast`
+to 6.30 us) and by the model's slew current from the drive fit (5.19 to 5.35 uA), the tail's pass device on `fast`
 by the 1 us settling row (1.36 to 1.70 us), the counter loaded from WAIT_BIAS by the sequencer
 bench, the open dummy gate by the core's LVS, and the shifter's keeper drain on `latch_b` by the
-shifter's LVS. The whole of `.ci/run` took 40 min 12 s in the last run and 33 min 33 s in the one
-before, over the half hour that the project aims at. In the earlier run the buffer's sign-off took 11.8 min of simulation and 13.8 min of planted faults, of which
-the tail fault's entry on the model's slew current alone took 13.7 min, because the model bench
-sizes its records for a slew current that the fault cuts to a quarter; the four linearity
-records took 5.3 min side by side.
+shifter's LVS. The whole of `.ci/run` took 25 min 51 s in the last run, within the half hour
+that the project allows it. The buffer's sign-off took 14.3 min of simulation and 4.8 min of
+planted faults, and the four linearity records, on the sign-off's own fits, 3.3 min side by side.
 
 The datasheet, `doc/datasheet.md`, and its plots are written by `make datasheet` from the
 sign-off of that run, and its text is kept in `scripts/datasheet.md.in`. Every section gives

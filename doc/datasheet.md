@@ -91,7 +91,7 @@ Each row is the specification's unless it says otherwise, with a line for each s
 | Step that sleep entry leaves on the held 15 pF load (our own row) | 2 us | -0.24 to 0.24 mV | -0.0813 mV | -0.146 mV | fast_hot, 2 us mode, load at 0.5 V | core, gate and shifters extracted | met |
 | Step that sleep entry leaves on the held 15 pF load (our own row) | 1 us | -0.24 to 0.24 mV | -0.0892 mV | -0.154 mV | fast_hot, 1 us mode, load at 0.5 V | core, gate and shifters extracted | met |
 | Shifter output off after VDDD falls under 0.4 V with the shifter on (our own row) |  | at most 100 us | 0.0365 us | 0.204 us | slow_hot | core, gate and shifters extracted | met |
-| VDDA draw of a shifter left on while VDDD falls and is held anywhere from 0.7 V to 0 V (our own row) |  | at most 30 nA |  |  |  | core, gate and shifters extracted | not measured, open: with VDDD browning out under a shifter that is on, the shifter's output stays high at 1 to 5 of the held levels from 0.7 V down (the detector trips at 0.49 to 0.68 V), so no draw is printed; three attempts at a lockout that kept the draw to 0.04 to 0.23 nA each left the benches' operating points locked out or half-way (design notes, "Shifter stays on as VDDD browns out") |
+| VDDA draw of a shifter left on while VDDD falls and is held anywhere from 0.7 V to 0 V (our own row) |  | at most 30 nA |  |  |  | core, gate and shifters extracted | not measured, open: with VDDD browning out under a shifter that is on, the shifter's output stays high at 1 to 5 of the held levels from 0.7 V down (the detector trips at 0.49 to 0.68 V), so no draw is printed; three attempts at a lockout that kept the draw to 0.04 to 0.23 nA each left the benches' operating points locked out or half-way, and a static gate with no second state met it extracted at every corner (2.3 to 23.6 nA) but left the loop, INL and drive decks without an operating point at slow (design notes, "Shifter stays on as VDDD browns out") |
 | Offset of the follower at 1.1 V with no mismatch (our own row) | 2 us | -1 to 1 mV | 0.117 mV | 0.314 mV | fast_hot, 2 us mode | core, gate and shifters extracted | met |
 | Offset of the follower at 1.1 V with no mismatch (our own row) | 1 us | -1 to 1 mV | 0.131 mV | 0.318 mV | fast_hot, 1 us mode | core, gate and shifters extracted | met |
 | Slew current of the Verilog-A model fitted to the transistors in the 2 us mode (our own row) | 2 us | 15 to 25 uA | 21.0 uA | 21.3 uA | fast_hot, 2 us mode | model | met |
@@ -131,14 +131,14 @@ Loop gain and phase with the gate closed into 15 pF and with the gate open, in e
 
 VOUT against its best-fit line over the DC sweep in each mode, at every corner (`signoff run signoff/kadwakebuffer.toml`, core, gate and shifters extracted).
 
-The long linearity record (`make linearity`) runs 1024 levels from 0.5 to 1.7 V on the Verilog-A model in a shuffled order, each sampled at the end of a track window as long as the mode's settling time.
+The long linearity record (`make linearity`) runs 1024 levels from 0.5 to 1.7 V on the Verilog-A model in a shuffled order, each sampled at the end of a track window as long as the mode's settling time. The model is the one fitted at that corner and mode, by the sign-off's model bench where the command names its run.
 
 | Corner | Mode | Window | Levels | Seed | Sampled INL | Worst step error | Run time | Command | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 2 us | 2 us | 1024 | 1 | 0.00344 mV | -1.65e-05 mV | 329 s | `scripts/linearity.py typical --fast 0` | model |
-| typical | 1 us | 1 us | 1024 | 1 | 0.00392 mV | -0.00153 mV | 330 s | `scripts/linearity.py typical --fast 1` | model |
-| slow_hot | 2 us | 2 us | 1024 | 1 | 0.00717 mV | -0.00904 mV | 337 s | `scripts/linearity.py slow_hot --fast 0` | model |
-| slow_hot | 1 us | 1 us | 1024 | 1 | 0.0638 mV | -0.0686 mV | 319 s | `scripts/linearity.py slow_hot --fast 1` | model |
+| typical | 2 us | 2 us | 1024 | 1 | 0.00344 mV | -1.65e-05 mV | 198 s | `scripts/linearity.py typical --fast 0 --fits build/signoff/kadwakebuffer` | model |
+| typical | 1 us | 1 us | 1024 | 1 | 0.00392 mV | -0.00153 mV | 188 s | `scripts/linearity.py typical --fast 1 --fits build/signoff/kadwakebuffer` | model |
+| slow_hot | 2 us | 2 us | 1024 | 1 | 0.00717 mV | -0.00904 mV | 189 s | `scripts/linearity.py slow_hot --fast 0 --fits build/signoff/kadwakebuffer` | model |
+| slow_hot | 1 us | 1 us | 1024 | 1 | 0.0638 mV | -0.0686 mV | 184 s | `scripts/linearity.py slow_hot --fast 1 --fits build/signoff/kadwakebuffer` | model |
 
 ## Wake-up
 
