@@ -542,8 +542,7 @@ buffer's planted faults took 13.8 min of it, and the tail fault's entry on the m
 current alone 13.7 min, because the model bench sizes its records from the fitted slew current
 and the fault cuts that to a quarter, so each of its transistor and model records runs about four
 times as long. The other faults were done within 4 min. The linearity records took 5.3 min, as
-each refits the model before its record. Cutting the fault's time (a short command of our own on
-the fitted slew current, or a record length that does not grow with the fault) is not built yet.
+each refits the model before its record. Two changes cut both.
 
 The slew-current rows now read a bench of their own, ``model_drive``, which runs the model
 bench's drive fit alone (``scripts/model_bench.py --drive``): one DC sweep and one short AC run
