@@ -13,7 +13,8 @@ from pathlib import Path
 import numpy as np
 
 import measure
-from model_bench import ROOT, BenchError, localize, simulate
+import model_cards
+from model_bench import MODES, ROOT, BenchError, localize, simulate
 
 LEVELS = 1024
 LOW, HIGH = 0.5, 1.7
@@ -128,19 +129,14 @@ def fit_folder(corner, fast, runs, schematic=False):
 
 def signoff_fit(run, corner, fast):
     """The folder of the fit that a sign-off run's model bench made at the corner and mode."""
-    folder = Path(run) / "spec" / "model"
-    found = []
-    for path in sorted(folder.glob("*/fit.json")):
-        try:
-            record = json.loads(path.read_text())
-            fitted = (record["corner"], float(record["settings"]["fast"]))
-        except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
-            raise RecordError(f"{path}: no corner and mode ({error})") from None
-        if fitted == (corner, float(fast)):
-            found.append(path.parent)
-    if len(found) != 1:
-        raise RecordError(f"{folder} holds {len(found)} fits at {corner} fast={fast}")
-    return found[0]
+    try:
+        folders = model_cards.fit_folders(run)
+    except model_cards.CardError as error:
+        raise RecordError(str(error)) from None
+    folder = folders.get((corner, MODES[fast]))
+    if folder is None:
+        raise RecordError(f"{run} holds no fit at {corner} fast={fast}")
+    return folder
 
 
 def run(corner, fast, work, schematic=False, fits=None):

@@ -33,22 +33,30 @@ def card_names(corner_names):
     return [f"{corner}_{mode}.spice" for corner in corner_names for mode in MODES]
 
 
-def fitted_cards(run):
-    """The card of each corner and mode that the model bench fitted in the run, by file name."""
+def fit_folders(run):
+    """The folder of each fit that the model bench made in the run, by corner and mode."""
     folder = Path(run) / "spec" / "model"
-    cards = {}
+    folders = {}
     for fit in sorted(folder.glob("*/fit.json")):
         try:
             record = json.loads(fit.read_text())
-            name = f"{record['corner']}_{record['mode']}.spice"
+            key = (record["corner"], record["mode"])
         except (json.JSONDecodeError, KeyError, TypeError) as error:
             raise CardError(f"{fit}: no corner and mode ({error})") from None
-        card = fit.parent / CARD
+        if key in folders:
+            raise CardError(f"two fits in {folder} give {key[0]} in the {key[1]} mode")
+        folders[key] = fit.parent
+    return folders
+
+
+def fitted_cards(run):
+    """The card of each corner and mode that the model bench fitted in the run, by file name."""
+    cards = {}
+    for (corner, mode), folder in fit_folders(run).items():
+        card = folder / CARD
         if not card.is_file():
-            raise CardError(f"{fit.parent} holds a fit but no {CARD}")
-        if name in cards:
-            raise CardError(f"two fits in {folder} give {name}")
-        cards[name] = card.read_text()
+            raise CardError(f"{folder} holds a fit but no {CARD}")
+        cards[f"{corner}_{mode}.spice"] = card.read_text()
     return cards
 
 

@@ -134,16 +134,16 @@ def test_the_mode_must_be_named():
 
 # the sign-off's own fits
 
-def write_fit(folder, corner, fast):
+def write_fit(folder, corner, mode):
     folder.mkdir(parents=True)
-    (folder / "fit.json").write_text(json.dumps({"corner": corner, "settings": {"fast": fast}}))
+    (folder / "fit.json").write_text(json.dumps({"corner": corner, "mode": mode}))
 
 
 def test_signoff_fit_picks_the_corner_and_mode(tmp_path):
     model = tmp_path / "spec" / "model"
-    write_fit(model / "run_a", "typical", "1")
-    write_fit(model / "run_b", "typical", "0")
-    write_fit(model / "run_c", "slow_hot", "0.0")
+    write_fit(model / "run_a", "typical", "1us")
+    write_fit(model / "run_b", "typical", "2us")
+    write_fit(model / "run_c", "slow_hot", "2us")
     assert linearity.signoff_fit(tmp_path, "typical", 0) == model / "run_b"
     assert linearity.signoff_fit(tmp_path, "typical", 1) == model / "run_a"
     assert linearity.signoff_fit(tmp_path, "slow_hot", 0) == model / "run_c"
@@ -151,11 +151,13 @@ def test_signoff_fit_picks_the_corner_and_mode(tmp_path):
 
 def test_signoff_fit_fails_without_one_or_with_two(tmp_path):
     model = tmp_path / "spec" / "model"
-    write_fit(model / "run_a", "typical", "0")
-    write_fit(model / "run_b", "typical", "0")
-    with pytest.raises(RecordError, match="holds 0 fits at slow_hot"):
+    write_fit(model / "run_a", "typical", "2us")
+    with pytest.raises(RecordError, match="no fit at slow_hot fast=0"):
         linearity.signoff_fit(tmp_path, "slow_hot", 0)
-    with pytest.raises(RecordError, match="holds 2 fits at typical"):
+    with pytest.raises(RecordError, match="no fit at typical fast=1"):
+        linearity.signoff_fit(tmp_path, "typical", 1)
+    write_fit(model / "run_b", "typical", "2us")
+    with pytest.raises(RecordError, match="two fits"):
         linearity.signoff_fit(tmp_path, "typical", 0)
 
 
