@@ -560,4 +560,6 @@ sampled INL (0.06375 mV) and worst step error (-0.06858 mV) as the record that f
 
 With both changes, the next clean-clone run of ``.ci/run`` was green in 25 min 51 s. The buffer's
 planted faults took 290 s, the tail fault's entry on the slew current among them, and the four
-linearity records 184 to 198 s each, side by side, with the same figures as before.
+linearity records 184 to 198 s each, side by side, with the same figures as before. The run after it,
+on the same design with the linearity script reading the fits through the cards' reader, was
+green in 26 min 46 s with the same figures.

@@ -53,7 +53,7 @@ from OUTA to VOUT lands on the held load at sleep entry.
 ## Results
 
 Figures from the last clean-clone run of `.ci/run` on 2026-12-25 (8 cores, empty HOME, green in
-25 min 51 s), which ran `signoff run` on `signoff/core.toml`, `signoff/tgate.toml`,
+26 min 46 s), which ran `signoff run` on `signoff/core.toml`, `signoff/tgate.toml`,
 `signoff/lvlshift.toml` and `signoff/kadwakebuffer.toml` at the five corners of the
 specification (typical, slow, slow_hot, fast_hot, skewed_cold). Each row gives the worst value
 over the corners and conditions that it names, in each settling mode, and where it fell. The
@@ -123,9 +123,9 @@ Every other planted fault is caught: the tail with its fixed half of one unit by
 to 6.30 us) and by the model's slew current from the drive fit (5.19 to 5.35 uA), the tail's pass device on `fast`
 by the 1 us settling row (1.36 to 1.70 us), the counter loaded from WAIT_BIAS by the sequencer
 bench, the open dummy gate by the core's LVS, and the shifter's keeper drain on `latch_b` by the
-shifter's LVS. The whole of `.ci/run` took 25 min 51 s in the last run, within the half hour
-that the project allows it. The buffer's sign-off took 14.3 min of simulation and 4.8 min of
-planted faults, and the four linearity records, on the sign-off's own fits, 3.3 min side by side.
+shifter's LVS. The whole of `.ci/run` took 26 min 46 s in the last run, within the half hour
+that the project allows it. The buffer's sign-off took 14.7 min of simulation and 5.3 min of
+planted faults, and the four linearity records, on the sign-off's own fits, 3.4 min side by side.
 
 The datasheet, `doc/datasheet.md`, and its plots are written by `make datasheet` from the
 sign-off of that run, and its text is kept in `scripts/datasheet.md.in`. Every section gives

@@ -135,10 +135,10 @@ The long linearity record (`make linearity`) runs 1024 levels from 0.5 to 1.7 V 
 
 | Corner | Mode | Window | Levels | Seed | Sampled INL | Worst step error | Run time | Command | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 2 us | 2 us | 1024 | 1 | 0.00344 mV | -1.65e-05 mV | 198 s | `scripts/linearity.py typical --fast 0 --fits build/signoff/kadwakebuffer` | model |
-| typical | 1 us | 1 us | 1024 | 1 | 0.00392 mV | -0.00153 mV | 188 s | `scripts/linearity.py typical --fast 1 --fits build/signoff/kadwakebuffer` | model |
-| slow_hot | 2 us | 2 us | 1024 | 1 | 0.00717 mV | -0.00904 mV | 189 s | `scripts/linearity.py slow_hot --fast 0 --fits build/signoff/kadwakebuffer` | model |
-| slow_hot | 1 us | 1 us | 1024 | 1 | 0.0638 mV | -0.0686 mV | 184 s | `scripts/linearity.py slow_hot --fast 1 --fits build/signoff/kadwakebuffer` | model |
+| typical | 2 us | 2 us | 1024 | 1 | 0.00344 mV | -1.65e-05 mV | 204 s | `scripts/linearity.py typical --fast 0 --fits build/signoff/kadwakebuffer` | model |
+| typical | 1 us | 1 us | 1024 | 1 | 0.00392 mV | -0.00153 mV | 191 s | `scripts/linearity.py typical --fast 1 --fits build/signoff/kadwakebuffer` | model |
+| slow_hot | 2 us | 2 us | 1024 | 1 | 0.00717 mV | -0.00904 mV | 196 s | `scripts/linearity.py slow_hot --fast 0 --fits build/signoff/kadwakebuffer` | model |
+| slow_hot | 1 us | 1 us | 1024 | 1 | 0.0638 mV | -0.0686 mV | 186 s | `scripts/linearity.py slow_hot --fast 1 --fits build/signoff/kadwakebuffer` | model |
 
 ## Wake-up
 
