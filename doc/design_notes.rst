@@ -563,3 +563,13 @@ planted faults took 290 s, the tail fault's entry on the slew current among them
 linearity records 184 to 198 s each, side by side, with the same figures as before. The run after it,
 on the same design with the linearity script reading the fits through the cards' reader, was
 green in 26 min 46 s with the same figures.
+
+Shifter's VDDD-loss row read as not measured
+--------------------------------------------
+
+A ``signoff sim`` run of the lvlshift bench at typical printed ``vddd_loss_off_us`` of 0.036 us
+and reported the row as not measured, because a figure some 3000 times under its 100 us limit
+looks to the sign-off like a figure in the wrong unit. The detector does clear the latch within
+nanoseconds to a microsecond, so the figure is right as printed, and the lvlshift bench now names
+it in ``as_printed`` (in the sign-off's configuration and in the crossings', which must match).
+The same run then gave the row as met at 0.036 us.
