@@ -180,6 +180,14 @@ if vddd_level > 0.5
     let hold_end = hold_end + 6u
   end
   print awake_levels
+
+  * VDDD where the detector first takes out below 10% of VDDA, read only once out has ended low
+  if out_level < 0.1*vdda_level
+    meas tran t_brown_trip when v(out_brown)={0.1*vdda_level} fall=1 from=5u
+    meas tran brownout_trip_v find v(vddd_brown) at=t_brown_trip
+  else
+    echo brownout_trip_v = nan
+  end
   if (out_brown_on > 0.9*vdda_level) and (awake_levels = 0)
     let brownout_idda_na = 1e9*worst_draw
     print brownout_idda_na

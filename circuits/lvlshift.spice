@@ -4,11 +4,14 @@
 * pull-downs
 * The reset device takes VDDD on its gate and the input on its source, so no inverter is needed on VDDD.
 xm1 latch_b in set_s vss sg13_hv_nmos w=3u l=0.6u ng=1      ; still flips at skewed_cold down to 0.8 um, so about 4x margin
-xm2 latch vddd in vss sg13_hv_nmos w=3u l=0.6u ng=1       ; matched to xm1
+xm2 reset_s vddd in vss sg13_hv_nmos w=3u l=0.6u ng=1     ; matched to xm1
 
 * enable
-* With enable low the shifter stays off whatever its input, so a mode pin held high asleep draws nothing.
+* Both pull-downs reach the latch through a device on enable. With enable low, xm16 holds latch at
+* VSS, and a high input would otherwise drive xm2 into it, so that side is cut too. Disabled, the
+* shifter is off whatever its input, and the input pin draws leakage only.
 xm15 set_s enable vss vss sg13_hv_nmos w=6u l=0.6u ng=2     ; on 3.3 V, twice xm1 so that it adds little to the pull-down
+xm17 reset_s enable latch vss sg13_hv_nmos w=6u l=0.6u ng=2 ; matched to xm15
 xm16 latch enable_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1   ; several times xm3, as xm14
 
 * latch

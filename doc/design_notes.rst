@@ -573,3 +573,50 @@ looks to the sign-off like a figure in the wrong unit. The detector does clear t
 nanoseconds to a microsecond, so the figure is right as printed, and the lvlshift bench now names
 it in ``as_printed`` (in the sign-off's configuration and in the crossings', which must match).
 The same run then gave the row as met at 0.036 us.
+
+FAST_EN held high asleep drew tens of microamps
+-----------------------------------------------
+
+The supply bench fed the enables' kit buffers from a supply of their own and summed VDDA and
+VDDD only, so the current that a high FAST_EN sends into its pin in power-down was counted
+nowhere. With the buffers moved onto VDDD, as a host's logic would have them, the bench read
+80133 nA of power-down current at fast_hot in the 1 us mode with the load at 1.7 V, 80095 nA of
+it into FAST_EN, against the specification's 100 nA (``signoff sim signoff/kadwakebuffer.toml
+supply --corner fast_hot --at fast=1 --at level=1.7``).
+
+The mode's shifter is enabled by ``awake``, so it is disabled in power-down, and xm16 then holds
+``latch`` at VSS. The reset device xm2 has its gate on VDDD and its source on the input, so with
+the input high and ``latch`` low it is on, and the input's driver feeds xm2 and xm16 in series to
+VSS. The set side already reached ``latch_b`` through xm15 on ``enable``, but the reset side had
+no such device. The other two shifters are always enabled, so only FAST_EN showed it.
+
+xm2 now reaches ``latch`` through xm17, an NMOS of 6 um by 0.6 um in two fingers on ``enable``,
+matched to xm15, so a disabled shifter has both pull-downs cut and its input draws leakage only.
+The layout script places xm17 in the NMOS row with the node between the two on a track of its
+own, and the planted keeper fault's patch carries the new context. The first attempt met the row.
+The same deck at fast_hot with the load at 0.5 V then read 37.6 nA in the 1 us mode, 0.034 nA of
+it into FAST_EN and 32.2 nA drawn by the three kit buffers themselves, and 38.9 nA in the 2 us
+mode. The bench now prints the buffers' share (``buffers_na``) and FAST_EN's pin current apart,
+and the datasheet's supply table gives the buffers' share in both modes.
+
+The shifter's own sign-off (``signoff run signoff/lvlshift.toml``, extracted) before and after
+the change still ends SIGNOFF PASS, with 17 devices and 8 ports matched in LVS, 109 fF of wiring
+and 2198 um2 against 2142 um2. Its brown-out copy stays high at the same number of held levels at
+every corner, and the lvlshift bench now prints ``brownout_trip_v``, the held level of VDDD at
+which the detector first takes ``out`` low, which came out the same before and after. The falling
+delay grew by about a tenth, because the falling input now pulls ``latch`` down through two
+devices in series, but no row binds it.
+
+=========== ============= ============= ================= ============== ===============
+Corner      Rise delay    Fall delay    VDDD-loss off     Levels high    Trip level
+=========== ============= ============= ================= ============== ===============
+typical     2.11, 2.15 ns 8.49, 9.47 ns 0.036, 0.045 us   3, 3           0.55 V
+slow        3.31, 3.38 ns 10.4, 12.0 ns 0.164, 0.174 us   1, 1           0.65 V
+slow_hot    3.83, 3.90 ns 14.4, 16.2 ns 0.205, 0.215 us   4, 4           0.50 V
+fast_hot    1.68, 1.70 ns 8.34, 9.13 ns 0.058, 0.065 us   5, 5           0.45 V
+skewed_cold 3.10, 3.08 ns 9.20, 10.9 ns 0, 0 us           1, 1           0.65 V
+=========== ============= ============= ================= ============== ===============
+
+Each pair is before, then after. The brown-out charge from the start of the fall is 0.195 to
+0.862 pC against 0.204 to 0.880 pC before. ``make latchup`` still puts every N+ area of the
+shifter within 3.00 um of a tie.

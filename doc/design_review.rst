@@ -286,6 +286,12 @@ the case is on the open list in ``signoff/pending``.
        latch's locked state is also a DC solution, which the benches' operating points found.
      - brownout_draw (our own row) on the lvlshift bench, the VDDA draw with VDDD held at every
        50 mV step from 0.7 V to 0 V at every corner, unmet and on the open list.
+   * - 35
+     - FAST_EN held high asleep drew 80 uA at fast_hot through the disabled mode shifter's reset
+       device.
+     - serious
+     - A device on ``enable`` cuts the reset side, as xm15 cuts the set side.
+     - powerdown_current at fast = 1, enables' buffers on VDDD.
 
 The second review found the layout capacitance on the folding nodes small beside their 1 pF of
 device capacitance, and the CI time within 30 minutes with the extracted core, the faults, the

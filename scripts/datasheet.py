@@ -605,11 +605,13 @@ def corner_section(signoff):
 
 
 def current_section(signoff):
-    header = ["Corner"] + [f"{state}, {MODES[mode]} mode" for state in ("Active", "Power-down") for mode in MODES]
+    figures = {"Active": ("active_ua", "uA"), "Power-down": ("powerdown_na", "nA"),
+               "Enable buffers asleep": ("buffers_na", "nA")}
+    header = ["Corner"] + [f"{state}, {MODES[mode]} mode" for state in figures for mode in MODES]
     rows = []
     for corner in signoff.corners:
         cells = [corner]
-        for figure, unit in (("active_ua", "uA"), ("powerdown_na", "nA")):
+        for figure, unit in figures.values():
             for mode in MODES:
                 where = signoff.where(SLEEP_ROW, corner, fast=mode, level=CURRENT_LEVEL)
                 cells.append(f"{number(printed_figure(signoff.run_dir(SLEEP_ROW, where) / 'run.log', figure))} {unit}")

@@ -71,7 +71,8 @@ def fill_runs(project):
             for level, sleep in [("0.5", -0.1), ("1.7", 0.05)]:
                 write_log(spec / "supply" / f"{corner}_fast_{mode}_level_{level}",
                           {"active_ua": 50.0 * (1 + float(mode)) + (corner == "slow_hot"),
-                           "powerdown_na": 2.5 + float(mode), "sleep_step_mv": sleep})
+                           "powerdown_na": 32.5 + float(mode), "buffers_na": 30.0 + 2 * float(mode),
+                           "sleep_step_mv": sleep})
 
             rejection = 69.0 - 11 * (corner == "slow_hot") + float(mode)
             psrr = project / "bench_runs" / "spec" / "psrr" / f"{corner}_fast_{mode}.0"
@@ -200,7 +201,7 @@ def test_tables_in_both_modes(project):
     text = generated(project)
     assert "| typical | 1 us | 70.0 dB | 61.0 dB | 43.0 dB |" in text
     assert "| slow_hot | 2 us | 58.0 dB | 49.0 dB | 31.0 dB |" in text
-    assert "| slow_hot | 51.0 uA | 101 uA | 2.50 nA | 3.50 nA |" in text
+    assert "| slow_hot | 51.0 uA | 101 uA | 32.5 nA | 33.5 nA | 30.0 nA | 32.0 nA |" in text
     assert "| slow_hot | -1.35 mV | 0.0700 mV | -0.150 mV | 0.0800 mV |" in text
     assert "| slow_hot | 2 us | 6.25 us | 1.50 us |" in text
     assert "| slow_hot | 1 us | 6.25 us | 2.50 us |" in text
@@ -370,6 +371,13 @@ def test_current_run_missing_fails(project):
     shutil.rmtree(project / "run" / "spec" / "supply" / "typical_fast_1_level_1.7")
     result = generate(project)
     assert result.returncode != 0 and "typical_fast_1_level_1.7/run.log: no such file" in result.stderr
+
+
+def test_current_without_the_buffers_share_fails(project):
+    write_log(project / "run" / "spec" / "supply" / "typical_fast_0_level_1.7",
+              {"active_ua": 50.0, "powerdown_na": 32.5, "sleep_step_mv": 0.05})
+    result = generate(project)
+    assert result.returncode != 0 and "buffers_na is not printed" in result.stderr
 
 
 def test_missing_waveform_fails(project):
