@@ -39,6 +39,8 @@ MODES = {"0": "2 us", "1": "1 us"}
 MODE_LINES = {"0": "-", "1": "--"}
 SETTLE_ROWS = {"0": "settle_mode_2us", "1": "settle_mode_1us"}
 SLEEP_ROW = "sleep_step"
+# The supply bench holds FAST_EN through sleep entry, which the sequencer does not.
+CONDITIONAL_MET = {(SLEEP_ROW, "1"): "with FAST_EN held high through sleep entry, fails with FAST_EN falling on PD's edge"}
 # the supply deck's default level, the one that the current rows run at
 CURRENT_LEVEL = "1.7"
 WAKE_FIGURES = ["pd_low_us", "bias_en_us", "bias_lines_up_us", "gate_en_us", "ready_us", "in_band_before_rdy_us"]
@@ -590,9 +592,12 @@ def performance_section(signoff):
         for mode, values in groups.items():
             picked = signoff.worst_of(name, values)
             named = any("fast" in conditions(value.where) for value in values)
+            status = signoff.status(name, values)
+            if status == "met" and (name, mode) in CONDITIONAL_MET:
+                status = f"met {CONDITIONAL_MET[name, mode]}"
             rows.append([about, MODES[mode] if named else "", limit_text(row),
                          signoff.typical(name, values), signoff.with_unit(name, picked.value), place(picked.where),
-                         label, signoff.status(name, values)])
+                         label, status])
     header = ["Row", "Mode", "Limit", "Typical", "Worst", "At", "Netlist", "Status"]
     return {"performance_table": table(header, rows)}
 

@@ -192,9 +192,17 @@ def test_performance_rows_in_each_mode(project):
     assert margin[3:6] == ["80.0 deg", "79.0 deg", "slow_hot, gate open, -40 C, 1 us mode"]
     assert table_row(text, "Offset at 1.1 V with no mismatch (our own row)")[1:3] == ["", "-1 to 1 mV"]
     sleep = table_row(text, "Step left on the held load by sleep entry (our own row)", "1 us")
-    assert sleep[4:] == ["-0.150 mV", "slow_hot, 1 us mode, load at 0.5 V", EXTRACTED, "met"]
+    assert sleep[4:] == ["-0.150 mV", "slow_hot, 1 us mode, load at 0.5 V", EXTRACTED,
+                         "met with FAST_EN held high through sleep entry, fails with FAST_EN falling on PD's edge"]
     assert table_row(text, "Step left on the held load by sleep entry (our own row)", "2 us")[7] == "missed"
     assert "(our own row) (our own row)" not in text
+
+
+def test_missed_sleep_step_in_the_1us_mode_reads_missed(project):
+    path = project / "run" / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("slow_hot fast=1 level=0.5,-0.15,", "slow_hot fast=1 level=0.5,-0.35,"))
+    sleep = table_row(generated(project), "Step left on the held load by sleep entry (our own row)", "1 us")
+    assert sleep[4:] == ["-0.350 mV", "slow_hot, 1 us mode, load at 0.5 V", EXTRACTED, "missed"]
 
 
 def test_tables_in_both_modes(project):
