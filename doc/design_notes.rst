@@ -620,3 +620,17 @@ skewed_cold 3.10, 3.08 ns 9.20, 10.9 ns 0, 0 us           1, 1           0.65 V
 Each pair is before, then after. The brown-out charge from the start of the fall is 0.195 to
 0.862 pC against 0.204 to 0.880 pC before. ``make latchup`` still puts every N+ area of the
 shifter within 3.00 um of a tie.
+
+The model's cards moved with the shifter. Fitted again by the model bench at every corner and mode
+(``signoff sim signoff/kadwakebuffer.toml model``, one corner and mode a run), the bias start-up
+lag ``tau_bias`` changed in eight of the ten cards: by 0.01 to 0.02 us in five, and by -0.05 us
+(slow, 2 us mode), +0.08 us (slow, 1 us mode) and -0.14 us (skewed_cold, 1 us mode) in the other
+three. The transistors' own time from BIAS_EN to the band in the bench's wake deck moved with it,
+from 2.633 to 2.532 us at skewed_cold in the 1 us mode. That deck reaches its operating point only
+by ngspice's transient fallback at slow and at typical in the 2 us mode, with the old shifter as
+with the new, and now also at skewed_cold in the 1 us mode, where the same deck with the old
+shifter's extraction converged by gmin stepping (``ngspice -b`` on copies of the deck). The new
+shifter adds a node between two off devices while FAST_EN is high asleep (between xm2 and xm17),
+which may be what defeats gmin stepping there; that was not traced further. The start that the
+fallback leaves sets where the wake begins, so these cards carry it. The committed cards were
+written again from those fits, and every agreement row held (0.67 to 1.25 %).
