@@ -634,3 +634,24 @@ shifter adds a node between two off devices while FAST_EN is high asleep (betwee
 which may be what defeats gmin stepping there; that was not traced further. The start that the
 fallback leaves sets where the wake begins, so these cards carry it. The committed cards were
 written again from those fits, and every agreement row held (0.67 to 1.25 %).
+
+The clean-clone run of ``.ci/run`` after the change was green in 27 min 46 s. At fast_hot the
+power-down row read 38.9 nA in the 2 us mode and 37.6 nA in the 1 us mode, of which the three
+kit buffers drew 33.5 and 32.2 nA, and the shifter's rising delay 3.90 ns at slow_hot. Two
+figures of that run moved for reasons other than the shifter's own behaviour:
+
+- The input offset sigma of the 30 fixed-seed samples read 0.86 and 0.80 mV in the two modes,
+  against 0.67 mV before. The extracted shifter stands ahead of the core in the simulated
+  netlist, and its new device takes mismatch draws of its own, so each device of the core draws
+  another sample from the same seeds. A 30-sample sigma carries about 13 % of standard error,
+  so the two figures are about two standard errors apart. No run checked this further.
+- The sign-off noted that some runs of the supply bench (the slow and skewed_cold corners, and
+  typical in the 1 us mode) and of the wake bench at typical reached their operating point only
+  by ngspice's transient fallback. The same supply deck at slow in the 2 us mode with the load
+  at 0.5 V fell back too with the old shifter, with the buffers on a supply of their own, and
+  with both (``ngspice -b`` of an ``op`` on copies of the deck), so the fallback is older than
+  this change, and it stays open. The fallback also sets the power-down figure away from
+  fast_hot. Runs that fell back left 2.7 to 2.9 nA on VDDA 8 to 10 us into the run (typical in
+  the 1 us mode, skewed_cold in the 2 us mode), while the runs that converged by gmin stepping left
+  0.02 nA (typical in the 2 us mode, skewed_cold in the 1 us mode). The datasheet's supply
+  table therefore shows 0.31 and 3.01 nA at typical and 2.99 and 0.07 nA at skewed_cold.

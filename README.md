@@ -52,8 +52,8 @@ from OUTA to VOUT lands on the held load at sleep entry.
 
 ## Results
 
-Figures from the last clean-clone run of `.ci/run` on 2026-12-25 (8 cores, empty HOME, green in
-26 min 46 s), which ran `signoff run` on `signoff/core.toml`, `signoff/tgate.toml`,
+Figures from the last clean-clone run of `.ci/run` on 2026-12-26 (8 cores, empty HOME, green in
+27 min 46 s), which ran `signoff run` on `signoff/core.toml`, `signoff/tgate.toml`,
 `signoff/lvlshift.toml` and `signoff/kadwakebuffer.toml` at the five corners of the
 specification (typical, slow, slow_hot, fast_hot, skewed_cold). Each row gives the worst value
 over the corners and conditions that it names, in each settling mode, and where it fell. The
@@ -74,15 +74,15 @@ layout. A row that the specification sets in one mode, or in none, ran in the 2 
 | Phase margin, gate open, -40 and 105 C | at least 45 deg | 64.6 deg | 61.9 deg | fast_hot, -40 C | extracted |
 | Phase margin of the core alone, gate open | at least 45 deg | 63.5 deg | 60.7 deg | fast_hot, -40 C | extracted core |
 | Gate on-resistance, 0.5 to 1.7 V | at most 0.6 kOhm | 0.526 kOhm | | slow_hot | extracted gate |
-| Shifter rising delay into its next stage | at most 20 ns | 3.83 ns | | slow_hot | extracted shifter |
-| Input offset sigma, 30 fixed-seed samples | at most 2.5 mV | 0.67 mV | 0.67 mV | typical | extracted |
+| Shifter rising delay into its next stage | at most 20 ns | 3.90 ns | | slow_hot | extracted shifter |
+| Input offset sigma, 30 fixed-seed samples | at most 2.5 mV | 0.86 mV | 0.80 mV | typical | extracted |
 | Systematic offset at 1.1 V (our own row) | -1 to 1 mV | 0.31 mV | 0.32 mV | fast_hot | extracted |
 | Wake-up, PD low to RDY | at most 10 us | 4.75 us | 4.75 us | every corner | extracted |
 | Load error at RDY | at most 1 mV | 0.00004 mV | 0.00004 mV | slow_hot | extracted |
 | Supply current, active | at most 100 uA | 49.7 uA | 93.0 uA | typical | extracted |
-| Supply current, power-down, reference off | at most 100 nA | 5.3 nA | 5.9 nA | fast_hot | extracted |
-| Sleep step on the held 15 pF at 0.5, 1.1 and 1.7 V (our own row) | -0.24 to 0.24 mV | -0.146 to +0.136 mV | -0.154 to +0.122 mV | fast_hot, 0.5 and 1.7 V | extracted |
-| Shifter off after VDDD is lost (our own row) | at most 100 us | 0.20 us | | slow_hot | extracted |
+| Supply current, power-down, reference off, enable pins and their buffers counted | at most 100 nA | 38.9 nA | 37.6 nA | fast_hot | extracted |
+| Sleep step on the held 15 pF at 0.5, 1.1 and 1.7 V (our own row) | -0.24 to 0.24 mV | -0.147 to +0.137 mV | -0.155 to +0.123 mV with FAST_EN held high through sleep entry; fails with FAST_EN falling on PD's edge | fast_hot, 0.5 and 1.7 V | extracted |
+| Shifter off after VDDD is lost (our own row) | at most 100 us | 0.21 us | | slow_hot | extracted |
 | Shifter draw with VDDD browning out, 0.7 V to 0 V (our own row) | at most 30 nA | not measured, open | | every corner | extracted |
 | Open-loop gain (stretch) | at least 80 dB | 84.5 dB | | slow_hot | extracted |
 | Output noise 1 Hz to 1 MHz, .noise estimate (stretch) | at most 40 uV | 21.7 uV | | typical | extracted |
@@ -95,23 +95,27 @@ layout. A row that the specification sets in one mode, or in none, ran in the 2 
 | Router violations | 0 | 0 | | | routed |
 
 The buffer draws 49.7 uA in the 2 us mode and 93.0 uA in the 1 us mode at typical, from VDDA
-and VDDD together; the bench's 5 uA reference, on a supply of its own and fed through a PMOS
-mirror, is not counted.
+and VDDD together. The kit buffers that drive the three enables run on VDDD, so the supply
+figures also count the current into every enable pin and the buffers' own leakage, which is most
+of the power-down figure at fast_hot (33.5 nA in the 2 us mode and 32.2 nA in the 1 us mode, with
+FAST_EN held at the mode's level). The bench's 5 uA reference, on a supply of its own and fed
+through a PMOS mirror, is not counted.
 
 The core, the gate and the shifter each end SIGNOFF PASS: no DRC error in the kit's deck, an LVS
-match (57 devices and 12 ports, 14 and 6, 16 and 8), 2125, 117 and 100 fF of extracted wiring,
-and 90030, 2035 and 2142 um2. Our own latch-up measurement (`make latchup`) puts every part of
+match (57 devices and 12 ports, 14 and 6, 17 and 8), 2125, 117 and 109 fF of extracted wiring,
+and 90030, 2035 and 2198 um2. Our own latch-up measurement (`make latchup`) puts every part of
 every N+ area within 5.75 um (core) and 3.00 um (gate, shifter) of a substrate tie. The buffer's
 configuration ends SIGNOFF OPEN, with every binding row met in both modes. Its open items are
 listed in `signoff/pending`: the cascode fault is not caught by the INL row that it is aimed at
 (its second entry, on the systematic offset, catches it at 3.39 mV), two rows record how the
-kit's DRC deck judges LU.b and the wide-metal spacing, and the shifter's brown-out row is unmet.
+kit's DRC deck judges LU.b and the wide-metal spacing, the shifter's brown-out row is unmet, and
+the drawn macro, whose limits are locked, is not built yet.
 
 With VDDD falling slowly under an awake buffer, the shifters' VDDD-loss detector trips only at
-0.49 to 0.68 V, so the buffer stays on with its logic supply at 0.6 V and then draws up to about
+the bench's held levels of 0.45 to 0.65 V, so the buffer stays on with its logic supply at 0.6 V and then draws up to about
 1 uA from VDDA until VDDD is near 0.3 V. The lvlshift bench browns out a shifter in 50 mV steps
 from 0.7 V to 0 V, and at every corner its output is still high at one or more of those levels
-(charge from the start of the fall 0.19 to 0.88 pC, peak 1.1 to 2.5 uA). A lockout latch that
+(charge from the start of the fall 0.20 to 0.87 pC, peak 0.21 to 1.9 uA). A lockout latch that
 kept the draw to 0.04 to 0.23 nA was built and taken out again, because its locked state is also
 a DC solution that the benches' operating points found. A static gate on the input and VDDD,
 with no second state, met the draw at every corner with the shifter extracted (2.3 to 23.6 nA),
@@ -123,9 +127,9 @@ Every other planted fault is caught: the tail with its fixed half of one unit by
 to 6.30 us) and by the model's slew current from the drive fit (5.19 to 5.35 uA), the tail's pass device on `fast`
 by the 1 us settling row (1.36 to 1.70 us), the counter loaded from WAIT_BIAS by the sequencer
 bench, the open dummy gate by the core's LVS, and the shifter's keeper drain on `latch_b` by the
-shifter's LVS. The whole of `.ci/run` took 26 min 46 s in the last run, within the half hour
-that the project allows it. The buffer's sign-off took 14.7 min of simulation and 5.3 min of
-planted faults, and the four linearity records, on the sign-off's own fits, 3.4 min side by side.
+shifter's LVS. The whole of `.ci/run` took 27 min 46 s in the last run, within the half hour
+that the project allows it. The buffer's sign-off took 15.1 min of simulation and 5.5 min of
+planted faults, and the four linearity records, on the sign-off's own fits, 3.7 min side by side.
 
 The datasheet, `doc/datasheet.md`, and its plots are written by `make datasheet` from the
 sign-off of that run, and its text is kept in `scripts/datasheet.md.in`. Every section gives
@@ -134,7 +138,7 @@ gain, INL, the wake-up sequence and its margin before RDY, the supply rejection 
 sleep entry leaves on the held load. It ends with what the Verilog-A model carries and leaves
 out, and the model bench's figures beside the transistors'. The once-only runs at the crossings
 of the specification's ranges, in both modes, are in `doc/crossings.rst`, run with the core, the gate and
-the shifters extracted (75 runs in 25.7 minutes, every figure within its limit).
+the shifters extracted (75 runs in 30.8 minutes, every figure within its limit).
 
 ![gate layout](doc/tgate_layout.png) ![shifter layout](doc/lvlshift_layout.png)
 
@@ -169,16 +173,16 @@ is the transistors' then the model's.
 
 | Corner | Mode | islew | Settling, judged | Agreement | Falling step | Into 10 pF | BIAS_EN to band |
 |---|---|---|---|---|---|---|---|
-| typical | 2 us | 21.0 uA | 1.496, 1.506 us | 0.71 % | 1.427, 1.398 us | 1.073, 1.083 us | 2.752, 2.714 us |
-| typical | 1 us | 41.9 uA | 0.811, 0.821 us | 1.13 % | 0.748, 0.730 us | 0.583, 0.592 us | 2.500, 2.458 us |
-| slow | 2 us | 20.7 uA | 1.452, 1.462 us | 0.69 % | 1.369, 1.341 us | 1.046, 1.056 us | 2.847, 2.816 us |
-| slow | 1 us | 41.3 uA | 0.793, 0.802 us | 1.14 % | 0.717, 0.698 us | 0.572, 0.581 us | 2.674, 2.621 us |
-| slow_hot | 2 us | 20.7 uA | 1.696, 1.710 us | 0.84 % | 1.606, 1.584 us | 1.220, 1.233 us | 3.046, 3.002 us |
-| slow_hot | 1 us | 41.3 uA | 0.931, 0.941 us | 1.10 % | 0.848, 0.834 us | 0.670, 0.679 us | 2.771, 2.720 us |
-| fast_hot | 2 us | 21.3 uA | 1.568, 1.584 us | 1.05 % | 1.506, 1.480 us | 1.119, 1.133 us | 2.712, 2.680 us |
-| fast_hot | 1 us | 42.5 uA | 0.849, 0.860 us | 1.25 % | 0.792, 0.774 us | 0.608, 0.617 us | 2.345, 2.317 us |
-| skewed_cold | 2 us | 21.3 uA | 1.367, 1.376 us | 0.67 % | 1.313, 1.280 us | 0.982, 0.991 us | 2.735, 2.693 us |
-| skewed_cold | 1 us | 42.5 uA | 0.738, 0.745 us | 1.06 % | 0.676, 0.664 us | 0.531, 0.538 us | 2.633, 2.578 us |
+| typical | 2 us | 21.0 uA | 1.496, 1.506 us | 0.71 % | 1.427, 1.398 us | 1.073, 1.083 us | 2.762, 2.729 us |
+| typical | 1 us | 41.9 uA | 0.811, 0.821 us | 1.13 % | 0.748, 0.730 us | 0.583, 0.592 us | 2.506, 2.466 us |
+| slow | 2 us | 20.7 uA | 1.452, 1.462 us | 0.69 % | 1.369, 1.341 us | 1.046, 1.056 us | 2.819, 2.783 us |
+| slow | 1 us | 41.3 uA | 0.793, 0.802 us | 1.14 % | 0.717, 0.698 us | 0.572, 0.581 us | 2.729, 2.677 us |
+| slow_hot | 2 us | 20.7 uA | 1.696, 1.710 us | 0.84 % | 1.606, 1.584 us | 1.220, 1.233 us | 3.050, 3.011 us |
+| slow_hot | 1 us | 41.3 uA | 0.931, 0.941 us | 1.10 % | 0.848, 0.834 us | 0.670, 0.679 us | 2.779, 2.728 us |
+| fast_hot | 2 us | 21.3 uA | 1.568, 1.584 us | 1.05 % | 1.506, 1.480 us | 1.119, 1.133 us | 2.714, 2.681 us |
+| fast_hot | 1 us | 42.5 uA | 0.849, 0.860 us | 1.25 % | 0.792, 0.774 us | 0.608, 0.617 us | 2.350, 2.318 us |
+| skewed_cold | 2 us | 21.3 uA | 1.367, 1.376 us | 0.67 % | 1.313, 1.280 us | 0.982, 0.991 us | 2.737, 2.701 us |
+| skewed_cold | 1 us | 42.5 uA | 0.738, 0.745 us | 1.06 % | 0.676, 0.664 us | 0.531, 0.538 us | 2.532, 2.482 us |
 
 In the same run the held-out figures agree within 2.7 %, the supply current within 0.1 % and
 the follower's output within 4.3 mV from rail to rail. Inside the input range the model's DC
@@ -230,7 +234,7 @@ already, as CI does. In the clean-clone CI run:
 | typical | 2 us | 2 us | 0.0034 mV | -0.00002 mV |
 | typical | 1 us | 1 us | 0.0039 mV | -0.0015 mV |
 | slow_hot | 2 us | 2 us | 0.0072 mV | -0.0090 mV |
-| slow_hot | 1 us | 1 us | 0.0638 mV | -0.0686 mV |
+| slow_hot | 1 us | 1 us | 0.0639 mV | -0.0687 mV |
 
 ## Getting started
 

@@ -69,16 +69,16 @@ Each row is the specification's unless it says otherwise, with a line for each s
 | Phase margin with 10 and 15 pF loads, at -40 and 105 C at every corner, in both settling modes | 1 us | at least 60 deg | 86.9 deg | 86.3 deg | fast_hot, 10 pF, 1 us mode, -40 C | core, gate and shifters extracted | met |
 | Phase margin with the gate open, at -40 and 105 C at every corner, in both settling modes | 2 us | at least 45 deg | 66.9 deg | 64.6 deg | fast_hot, 2 us mode, gate open, -40 C | core, gate and shifters extracted | met |
 | Phase margin with the gate open, at -40 and 105 C at every corner, in both settling modes | 1 us | at least 45 deg | 64.5 deg | 61.9 deg | fast_hot, 1 us mode, gate open, -40 C | core, gate and shifters extracted | met |
-| Input offset, sigma of fixed-seed mismatch samples | 2 us | at most 2.5 mV | 0.666 mV | 0.666 mV | typical, 2 us mode, sigma of 30 samples | core, gate and shifters extracted | met |
-| Input offset, sigma of fixed-seed mismatch samples | 1 us | at most 2.5 mV | 0.675 mV | 0.675 mV | typical, 1 us mode, sigma of 30 samples | core, gate and shifters extracted | met |
-| PD low to RDY, load precharged to 0 V, input at 1.7 V | 2 us | at most 10 us | 4.75 us | 4.75 us | slow_hot, 2 us mode | core, gate and shifters extracted | met |
+| Input offset, sigma of fixed-seed mismatch samples | 2 us | at most 2.5 mV | 0.862 mV | 0.862 mV | typical, 2 us mode, sigma of 30 samples | core, gate and shifters extracted | met |
+| Input offset, sigma of fixed-seed mismatch samples | 1 us | at most 2.5 mV | 0.803 mV | 0.803 mV | typical, 1 us mode, sigma of 30 samples | core, gate and shifters extracted | met |
+| PD low to RDY, load precharged to 0 V, input at 1.7 V | 2 us | at most 10 us | 4.75 us | 4.75 us | skewed_cold, 2 us mode | core, gate and shifters extracted | met |
 | PD low to RDY, load precharged to 0 V, input at 1.7 V | 1 us | at most 10 us | 4.75 us | 4.75 us | skewed_cold, 1 us mode | core, gate and shifters extracted | met |
-| Load against its final value at RDY | 2 us | at most 1 mV | 6.61e-06 mV | 3.92e-05 mV | slow_hot, 2 us mode | core, gate and shifters extracted | met |
-| Load against its final value at RDY | 1 us | at most 1 mV | 1.03e-05 mV | 3.82e-05 mV | slow_hot, 1 us mode | core, gate and shifters extracted | met |
+| Load against its final value at RDY | 2 us | at most 1 mV | 6.51e-06 mV | 3.91e-05 mV | slow_hot, 2 us mode | core, gate and shifters extracted | met |
+| Load against its final value at RDY | 1 us | at most 1 mV | 1.04e-05 mV | 3.81e-05 mV | slow_hot, 1 us mode | core, gate and shifters extracted | met |
 | Supply current, active | 2 us | at most 100 uA | 49.7 uA | 49.7 uA | typical, 2 us mode | core, gate and shifters extracted | met |
 | Supply current, active | 1 us | at most 100 uA | 93.0 uA | 93.0 uA | typical, 1 us mode | core, gate and shifters extracted | met |
-| Supply current in power-down, bench reference off | 2 us | at most 100 nA |  | 5.33 nA | fast_hot, 2 us mode | core, gate and shifters extracted | met |
-| Supply current in power-down, bench reference off | 1 us | at most 100 nA |  | 5.88 nA | fast_hot, 1 us mode | core, gate and shifters extracted | met |
+| Supply current in power-down, bench reference off | 2 us | at most 100 nA |  | 38.9 nA | fast_hot, 2 us mode | core, gate and shifters extracted | met |
+| Supply current in power-down, bench reference off | 1 us | at most 100 nA |  | 37.6 nA | fast_hot, 1 us mode | core, gate and shifters extracted | met |
 | Open-loop gain |  | at least 80 dB | 84.8 dB | 84.5 dB | slow_hot | core, gate and shifters extracted | met (stretch) |
 | Output noise from 1 Hz to 1 MHz, a .noise estimate |  | at most 40 uV | 21.7 uV | 21.7 uV | typical | core, gate and shifters extracted | met (stretch) |
 | Settling time of the Verilog-A model against the transistors | 2 us | at most 10 % | 0.709 % | 1.05 % | fast_hot, 2 us mode | model | met |
@@ -88,10 +88,10 @@ Each row is the specification's unless it says otherwise, with a line for each s
 | Worst setup slack of the routed sequencer at the slow and fast Liberty corners, 5% derate |  | at least 0 ns | 8.57 ns | 8.57 ns | typical | logic | met |
 | Worst hold slack of the routed sequencer at the slow and fast Liberty corners, 5% derate |  | at least 0 ns | 0.115 ns | 0.115 ns | typical | logic | met |
 | Violations left by the router |  | at most 0 | 0 | 0 | typical | logic | met |
-| Step that sleep entry leaves on the held 15 pF load (our own row) | 2 us | -0.24 to 0.24 mV | -0.0813 mV | -0.146 mV | fast_hot, 2 us mode, load at 0.5 V | core, gate and shifters extracted | met |
-| Step that sleep entry leaves on the held 15 pF load (our own row) | 1 us | -0.24 to 0.24 mV | -0.0892 mV | -0.154 mV | fast_hot, 1 us mode, load at 0.5 V | core, gate and shifters extracted | met |
-| Shifter output off after VDDD falls under 0.4 V with the shifter on (our own row) |  | at most 100 us | 0.0365 us | 0.204 us | slow_hot | core, gate and shifters extracted | met |
-| VDDA draw of a shifter left on while VDDD falls and is held anywhere from 0.7 V to 0 V (our own row) |  | at most 30 nA |  |  |  | core, gate and shifters extracted | not measured, open: with VDDD browning out under a shifter that is on, the shifter's output stays high at 1 to 5 of the held levels from 0.7 V down (the detector trips at 0.49 to 0.68 V), so no draw is printed; three attempts at a lockout that kept the draw to 0.04 to 0.23 nA each left the benches' operating points locked out or half-way, and a static gate with no second state met it extracted at every corner (2.3 to 23.6 nA) but left the loop, INL and drive decks without an operating point at slow (design notes, "Shifter stays on as VDDD browns out") |
+| Step that sleep entry leaves on the held 15 pF load (our own row) | 2 us | -0.24 to 0.24 mV | -0.0824 mV | -0.147 mV | fast_hot, 2 us mode, load at 0.5 V | core, gate and shifters extracted | met |
+| Step that sleep entry leaves on the held 15 pF load (our own row) | 1 us | -0.24 to 0.24 mV | -0.0898 mV | -0.155 mV | fast_hot, 1 us mode, load at 0.5 V | core, gate and shifters extracted | met with FAST_EN held high through sleep entry, fails with FAST_EN falling on PD's edge |
+| Shifter output off after VDDD falls under 0.4 V with the shifter on (our own row) |  | at most 100 us | 0.0454 us | 0.215 us | slow_hot | core, gate and shifters extracted | met |
+| VDDA draw of a shifter left on while VDDD falls and is held anywhere from 0.7 V to 0 V (our own row) |  | at most 30 nA |  |  |  | core, gate and shifters extracted | not measured, open: with VDDD browning out under a shifter that is on, the shifter's output stays high at 1 to 5 of the held levels from 0.7 V down (the detector trips at the held levels of 0.45 to 0.65 V), so no draw is printed; three attempts at a lockout that kept the draw to 0.04 to 0.23 nA each left the benches' operating points locked out or half-way, and a static gate with no second state met it extracted at every corner (2.3 to 23.6 nA) but left the loop, INL and drive decks without an operating point at slow (design notes, "Shifter stays on as VDDD browns out") |
 | Offset of the follower at 1.1 V with no mismatch (our own row) | 2 us | -1 to 1 mV | 0.117 mV | 0.314 mV | fast_hot, 2 us mode | core, gate and shifters extracted | met |
 | Offset of the follower at 1.1 V with no mismatch (our own row) | 1 us | -1 to 1 mV | 0.131 mV | 0.318 mV | fast_hot, 1 us mode | core, gate and shifters extracted | met |
 | Slew current of the Verilog-A model fitted to the transistors in the 2 us mode (our own row) | 2 us | 15 to 25 uA | 21.0 uA | 21.3 uA | fast_hot, 2 us mode | model | met |
@@ -99,15 +99,15 @@ Each row is the specification's unless it says otherwise, with a line for each s
 
 ## Supply current
 
-The 1 us mode turns on the second half of the tail, the sinks and the cascodes, so it draws nearly twice the current of the 2 us mode. The table gives the current drawn from VDDA and VDDD together at every corner, awake and in power-down with the bench reference off. The 5 uA reference comes from a supply of its own and is not counted. The specification binds the active current at typical and the power-down current at fast_hot, and we show the other corners for the reader.
+The 1 us mode turns on the second half of the tail, the sinks and the cascodes, so it draws nearly twice the current of the 2 us mode. The table gives the current drawn from VDDA and VDDD together at every corner, awake and in power-down with the bench reference off, with FAST_EN held at the mode's level through power-down. The kit buffers that drive BIAS_EN, GATE_EN and FAST_EN run on VDDD, as in the host's logic, so the figures count the current into every enable pin and the buffers' own leakage too. The last two columns give what the three buffers draw asleep. The 5 uA reference comes from a supply of its own and is not counted. The specification binds the active current at typical and the power-down current at fast_hot, and we show the other corners for the reader.
 
-| Corner | Active, 2 us mode | Active, 1 us mode | Power-down, 2 us mode | Power-down, 1 us mode |
-|---|---|---|---|---|
-| typical | 49.7 uA | 93.0 uA | 2.68 nA | 2.71 nA |
-| slow | 49.2 uA | 92.1 uA | 2.42 nA | 2.42 nA |
-| slow_hot | 49.8 uA | 93.3 uA | 0.976 nA | 0.982 nA |
-| fast_hot | 50.2 uA | 94.0 uA | 5.33 nA | 5.88 nA |
-| skewed_cold | 49.6 uA | 92.8 uA | 2.91 nA | 2.91 nA |
+| Corner | Active, 2 us mode | Active, 1 us mode | Power-down, 2 us mode | Power-down, 1 us mode | Enable buffers asleep, 2 us mode | Enable buffers asleep, 1 us mode |
+|---|---|---|---|---|---|---|
+| typical | 49.7 uA | 93.0 uA | 0.306 nA | 3.01 nA | 0.289 nA | 0.277 nA |
+| slow | 49.2 uA | 92.1 uA | 2.45 nA | 2.45 nA | 0.0208 nA | 0.0183 nA |
+| slow_hot | 49.8 uA | 93.3 uA | 1.60 nA | 1.58 nA | 0.623 nA | 0.600 nA |
+| fast_hot | 50.3 uA | 94.1 uA | 38.9 nA | 37.6 nA | 33.5 nA | 32.2 nA |
+| skewed_cold | 49.6 uA | 92.8 uA | 2.99 nA | 0.0745 nA | 0.0663 nA | 0.0559 nA |
 
 Supply current with the load held at 1.7 V, from the supply bench's runs for the sleep-step row (`signoff run signoff/kadwakebuffer.toml`, core, gate and shifters extracted).
 
@@ -135,10 +135,10 @@ The long linearity record (`make linearity`) runs 1024 levels from 0.5 to 1.7 V 
 
 | Corner | Mode | Window | Levels | Seed | Sampled INL | Worst step error | Run time | Command | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 2 us | 2 us | 1024 | 1 | 0.00344 mV | -1.65e-05 mV | 204 s | `scripts/linearity.py typical --fast 0 --fits build/signoff/kadwakebuffer` | model |
-| typical | 1 us | 1 us | 1024 | 1 | 0.00392 mV | -0.00153 mV | 191 s | `scripts/linearity.py typical --fast 1 --fits build/signoff/kadwakebuffer` | model |
-| slow_hot | 2 us | 2 us | 1024 | 1 | 0.00717 mV | -0.00904 mV | 196 s | `scripts/linearity.py slow_hot --fast 0 --fits build/signoff/kadwakebuffer` | model |
-| slow_hot | 1 us | 1 us | 1024 | 1 | 0.0638 mV | -0.0686 mV | 186 s | `scripts/linearity.py slow_hot --fast 1 --fits build/signoff/kadwakebuffer` | model |
+| typical | 2 us | 2 us | 1024 | 1 | 0.00344 mV | -1.67e-05 mV | 220 s | `scripts/linearity.py typical --fast 0 --fits build/signoff/kadwakebuffer` | model |
+| typical | 1 us | 1 us | 1024 | 1 | 0.00392 mV | -0.00153 mV | 204 s | `scripts/linearity.py typical --fast 1 --fits build/signoff/kadwakebuffer` | model |
+| slow_hot | 2 us | 2 us | 1024 | 1 | 0.00717 mV | -0.00904 mV | 206 s | `scripts/linearity.py slow_hot --fast 0 --fits build/signoff/kadwakebuffer` | model |
+| slow_hot | 1 us | 1 us | 1024 | 1 | 0.0639 mV | -0.0687 mV | 197 s | `scripts/linearity.py slow_hot --fast 1 --fits build/signoff/kadwakebuffer` | model |
 
 ## Wake-up
 
@@ -154,7 +154,7 @@ The load starts at 0 V and VIN is at 1.7 V, so the gate shares the charge of OUT
 | Event at typical | 2 us mode | 1 us mode |
 |---|---|---|
 | BIAS_EN rises | 0.25 us | 0.25 us |
-| bias lines up (VBNC at 95%) | 1.18 us | 1.88 us |
+| bias lines up (VBNC at 95%) | 1.16 us | 1.84 us |
 | GATE_EN rises | 1.75 us | 2.75 us |
 | load within 0.24 mV of final | 3.44 us | 3.65 us |
 | RDY rises | 4.75 us | 4.75 us |
@@ -201,17 +201,19 @@ Rejection of VDDA ripple at VOUT (`signoff sim signoff/kadwakebuffer.toml psrr -
 
 ## Sleep entry
 
-PD clears BIAS_EN and GATE_EN on one edge. The core keeps its bias until the gate reports that it is open, and the gate's off state then engages the clamp on OUTA. Dummy devices on the load side of the gate, switched on as the gate turns off, take back the charge that its channels leave on the load. The table gives the step that this leaves on 15 pF held at each level, from 0.1 us before both enables fall to 3.9 us after.
+PD clears BIAS_EN, GATE_EN and FAST_EN on one edge. The core keeps its bias until the gate reports that it is open, and the gate's off state then engages the clamp on OUTA. Dummy devices on the load side of the gate, switched on as the gate turns off, take back the charge that its channels leave on the load. The table gives the step that this leaves on 15 pF held at each level, from 0.1 us before BIAS_EN and GATE_EN fall to 3.9 us after, with FAST_EN held at the mode's level.
 
 | Corner | 2 us mode, 0.5 V | 2 us mode, 1.1 V | 2 us mode, 1.7 V | 1 us mode, 0.5 V | 1 us mode, 1.1 V | 1 us mode, 1.7 V |
 |---|---|---|---|---|---|---|
-| typical | -0.0813 mV | -0.0230 mV | 0.0170 mV | -0.0892 mV | -0.0340 mV | 0.00500 mV |
-| slow | -0.0249 mV | -0.0230 mV | -0.141 mV | -0.0316 mV | -0.0310 mV | -0.152 mV |
-| slow_hot | 0.0002 mV | -0.0150 mV | -0.110 mV | -0.00520 mV | -0.0220 mV | -0.118 mV |
-| fast_hot | -0.146 mV | -0.0490 mV | 0.136 mV | -0.154 mV | -0.0590 mV | 0.122 mV |
-| skewed_cold | -0.133 mV | -0.0350 mV | 0.0790 mV | -0.141 mV | -0.0460 mV | 0.0650 mV |
+| typical | -0.0824 mV | -0.0240 mV | 0.0180 mV | -0.0898 mV | -0.0340 mV | 0.00600 mV |
+| slow | -0.0252 mV | -0.0220 mV | -0.141 mV | -0.0312 mV | -0.0300 mV | -0.150 mV |
+| slow_hot | -0.0001 mV | -0.0150 mV | -0.109 mV | -0.00520 mV | -0.0210 mV | -0.117 mV |
+| fast_hot | -0.147 mV | -0.0500 mV | 0.137 mV | -0.155 mV | -0.0600 mV | 0.123 mV |
+| skewed_cold | -0.134 mV | -0.0360 mV | 0.0800 mV | -0.142 mV | -0.0460 mV | 0.0670 mV |
 
 Sleep entry (`signoff run signoff/kadwakebuffer.toml`, core, gate and shifters extracted).
+
+The 1 us mode's figures hold with FAST_EN kept high until the gate is open. With FAST_EN falling on PD's edge, as the sequencer drives it, the 1 us mode fails the 0.24 mV row, so the array should take its sample on its own switches before PD rises.
 
 ## Model
 
@@ -232,8 +234,8 @@ Where the model bench prints a figure of the transistors beside the same figure 
 |---|---|---|---|---|---|
 | supply | 2 us | 49.7 uA | 49.7 uA | -0.09 % | slow |
 | supply | 1 us | 93.0 uA | 93.0 uA | +0.04 % | slow_hot |
-| bias up | 2 us | 0.842 us | 0.847 us | +1.04 % | slow |
-| bias up | 1 us | 1.51 us | 1.51 us | +0.70 % | fast_hot |
+| bias up | 2 us | 0.853 us | 0.863 us | +1.45 % | slow_hot |
+| bias up | 1 us | 1.51 us | 1.52 us | +0.72 % | slow |
 | INL | 2 us | 0.00380 mV | 0.00342 mV | -11.46 % | skewed_cold |
 | INL | 1 us | 0.00433 mV | 0.00381 mV | -12.45 % | skewed_cold |
 | rail low | 2 us | 0.0480 V | 0.0485 V | +1.80 % | skewed_cold |
@@ -250,8 +252,8 @@ Where the model bench prints a figure of the transistors beside the same figure 
 | fall settle | 1 us | 0.748 us | 0.730 us | -2.64 % | slow |
 | settle 10p | 2 us | 1.07 us | 1.08 us | +1.26 % | fast_hot |
 | settle 10p | 1 us | 0.583 us | 0.592 us | +1.49 % | slow |
-| wake band | 2 us | 2.75 us | 2.71 us | -1.53 % | skewed_cold |
-| wake band | 1 us | 2.50 us | 2.46 us | -2.08 % | skewed_cold |
+| wake band | 2 us | 2.76 us | 2.73 us | -1.31 % | skewed_cold |
+| wake band | 1 us | 2.51 us | 2.47 us | -1.98 % | skewed_cold |
 
 Figures of the model bench (`signoff run signoff/kadwakebuffer.toml`, core, gate and shifters extracted against the model).
 
