@@ -25,8 +25,8 @@ The top level's pins are VDDA, VDDD, VSS, IBIAS (5 uA sunk), VIN, VOUT and the t
 VDDD, BIAS_EN, GATE_EN and FAST_EN. FAST_EN's level shifter is enabled only while the core is awake,
 so the added halves stay off in power-down whatever FAST_EN holds, and the mode is taken as the
 bias comes on. A disabled shifter has both of its pull-downs cut, so FAST_EN held high through
-power-down draws only leakage. The sequencer's FAST input passes the synchroniser of PD's release and is registered into its FAST_EN output as it
-leaves sleep; `doc/datasheet.md` lists every pin.
+power-down draws only leakage. The sequencer's FAST input passes the synchroniser of PD's release
+and is registered into its FAST_EN output as it leaves sleep; `doc/datasheet.md` lists every pin.
 
 The OTA is sized by EKV interpolation from inversion-coefficient targets: `make size` fits n,
 Kp and Vth of the kit's hv devices to ngspice sweeps at every corner and writes the sizes and a
