@@ -640,11 +640,12 @@ power-down row read 38.9 nA in the 2 us mode and 37.6 nA in the 1 us mode, of wh
 kit buffers drew 33.5 and 32.2 nA, and the shifter's rising delay 3.90 ns at slow_hot. Two
 figures of that run moved for reasons other than the shifter's own behaviour:
 
-- The input offset sigma of the 30 fixed-seed samples read 0.86 and 0.80 mV in the two modes,
-  against 0.67 mV before. The extracted shifter stands ahead of the core in the simulated
-  netlist, and its new device takes mismatch draws of its own, so each device of the core draws
-  another sample from the same seeds. A 30-sample sigma carries about 13 % of standard error,
-  so the two figures are about two standard errors apart. No run checked this further.
+- The input offset sigma of the 30 fixed-seed samples read 0.86 mV in the 2 us mode and
+  0.80 mV in the 1 us mode, against 0.67 mV in both before. The extracted shifter stands ahead
+  of the core in the simulated netlist, and its new device takes mismatch draws of its own, so
+  each device of the core draws another sample from the same seeds. A 30-sample sigma carries
+  about 13 % of standard error, so the two figures are about two standard errors apart. No run
+  checked this further.
 - The sign-off noted that some runs of the supply bench (the slow and skewed_cold corners, and
   typical in the 1 us mode) and of the wake bench at typical reached their operating point only
   by ngspice's transient fallback. The same supply deck at slow in the 2 us mode with the load
